@@ -10,9 +10,9 @@ CELLS = integrator1 integrator2 comparator bias clock_driver
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlist clean
+.PHONY: all netlist cosim test convert clean
 
-all: netlist
+all: netlist cosim
 
 # Netlist every leaf cell
 netlist: $(NETLISTS)
@@ -27,3 +27,23 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
 
 clean:
 	rm -rf build
+
+# Sequencer for d_cosim, built with Verilator through ngspice's vlnggen
+COSIM = build/cosim/sequencer_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.v
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/sequencer.sv build/cosim/sequencer.v
+	cp rtl/sequencer_cosim.v build/cosim/sequencer_cosim.v
+	cd build/cosim && ngspice vlnggen -- -j 8 --top-module sequencer_cosim sequencer_cosim.v sequencer.v > vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen built no $@; see build/cosim/vlnggen.log"; exit 1; }
+
+# Tests of the project's own code
+test: cosim
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# One conversion at the typical corner
+convert: all
+	signoff sim signoff/snipe_tally.toml convert --corner tt --at vin_vr=0.5 --samples 0

@@ -140,6 +140,13 @@ def check_toggles(name, bits_by_half):
             raise MeasureError(f"{name} is stuck at {bits[0] if bits else 'nothing'} in half {half}")
 
 
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    if not values:
+        raise MeasureError("no values to choose the worst from")
+    return max(values, key=abs)
+
+
 def rising_edges(time, values, threshold):
     edges = []
     for index in range(1, len(time)):

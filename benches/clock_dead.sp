@@ -1,0 +1,79 @@
+clock_dead: one phase line driver at 2 MHz
+
+* Supplies
+vdd vdda 0 {vdd}
+vss vssa 0 0
+
+* Logic input, 1 ns edges through 1 kOhm
+vin source 0 pulse(0 {vddd} 100n 1n 1n 249n 500n)
+rin source in 1k
+
+* Driver with 40 switch gates on each output
+xdriver vdda vssa in e eb l lb clock_driver
+ce e 0 60f
+ceb eb 0 60f
+cl l 0 60f
+clb lb 0 60f
+
+.control
+save v(vdda) v(in) v(e) v(eb) v(l) v(lb) i(vdd)
+tran 20p 1600n
+
+let half = v(vdda)[0] / 2
+set half = "$&half"
+
+* Measure the third period, after the start-up edges
+* Seed every result with -1 first, because a measure that fails keeps the old value.
+foreach name in_rise e_rise l_rise in_fall e_fall l_fall eb_fall eb_rise lb_fall lb_rise supply
+  let $name = -1
+end
+meas tran in_rise when v(in)=$half rise=3
+meas tran e_rise when v(e)=$half rise=3
+meas tran l_rise when v(l)=$half rise=3
+meas tran in_fall when v(in)=$half fall=3
+meas tran e_fall when v(e)=$half fall=3
+meas tran l_fall when v(l)=$half fall=3
+meas tran eb_fall when v(eb)=$half fall=3
+meas tran eb_rise when v(eb)=$half rise=3
+meas tran lb_fall when v(lb)=$half fall=3
+meas tran lb_rise when v(lb)=$half rise=3
+meas tran supply avg i(vdd) from=1100n to=1600n
+
+* Fail unless every edge of this run was found
+foreach name in_rise e_rise l_rise in_fall e_fall l_fall eb_fall eb_rise lb_fall lb_rise
+  if ( $name < 0 )
+    echo "clock_dead: no $name edge"
+    quit 1
+  end
+end
+if ( supply >= 0 )
+  echo "clock_dead: no supply current"
+  quit 1
+end
+
+let dead = (e_rise - in_rise) * 1e9
+let late = (l_fall - e_fall) * 1e9
+let fall = (e_fall - in_fall) * 1e9
+let early = (l_rise - e_rise) * 1e9
+let eb_skew = (eb_fall - e_rise) * 1e9
+let lb_skew = (lb_rise - l_fall) * 1e9
+let driver = -supply * 1e6
+echo "eb leads e by $&eb_skew ns, lb trails l by $&lb_skew ns, l rises $&early ns after e"
+
+* Check the complements and that l rises with e
+if ( abs(eb_skew) > 1.5 | abs(lb_skew) > 1.5 | abs(early) > 1.5 )
+  echo "clock_dead: a complement or the early rise of l is off"
+  quit 1
+end
+if ( dead <= 0 | late <= 0 | fall <= 0 )
+  echo "clock_dead: edges out of order"
+  quit 1
+end
+
+echo "dead_ns = $&dead"
+echo "late_ns = $&late"
+echo "fall_ns = $&fall"
+echo "driver_ua = $&driver"
+.endc
+
+.end

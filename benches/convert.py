@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+"""Transistor conversion bench"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path.cwd()
+COSIM = ROOT / "build" / "cosim" / "sequencer_cosim.so"
+TOP = ROOT / "spice" / "snipe_tally_analog.spice"
+
+CLOCK = 62.5e-9
+FIRST_EDGE = 31.25e-9
+RELEASE = 0.5e-6
+START = RELEASE + 12e-6
+VR = 0.4
+INPUT_COMMON_MODE = 0.6
+
+# Sequencer timing in clock edges: two synchroniser edges and the pending flag put the
+# first slot three edges after the edge that samples start, and done comes 148 periods
+# and two slots later
+SLOTS_TO_FIRST = 3
+PERIOD_SLOTS = 8
+HALF_PERIODS = 74
+DONE_AFTER_FIRST = 2 * HALF_PERIODS * PERIOD_SLOTS + 2
+SETTLE_AFTER_DONE = 0.5e-6
+
+LINES = ["sin", "sinx", "stop1", "tr1", "sref1", "srefx1", "rst1", "smp2", "stop2", "tr2",
+         "sref2", "srefx2", "rst2", "keep", "swap", "cms", "cmt", "strobe"]
+CODE_BITS = 13
+
+# Summing nodes of the two OTAs, as labelled in the integrator schematics
+SUMMING = {"ota1": ("xadc.xint1.sump", "xadc.xint1.sumn"), "ota2": ("xadc.xint2.sump", "xadc.xint2.sumn")}
+CM_PERIODS = (0, 1, 72)
+CM_LIMIT = 0.05
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None or value == "":
+        raise MeasureError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def first_edge_after(moment):
+    """Mid-rise instant of the first rising clock edge after moment."""
+    return FIRST_EDGE + CLOCK * math.ceil((moment - FIRST_EDGE) / CLOCK)
+
+
+def slot_start(half, period, slot):
+    first = first_edge_after(START) + CLOCK * SLOTS_TO_FIRST
+    return first + CLOCK * (PERIOD_SLOTS * (HALF_PERIODS * half + period) + slot)
+
+
+def done_due():
+    return slot_start(0, 0, 0) + CLOCK * DONE_AFTER_FIRST
+
+
+def write_deck(folder, vin_vr, vdd, vddd):
+    stop = done_due() + SETTLE_AFTER_DONE
+    # d_cosim maps the first node of a vector to its most significant bit
+    outputs = " ".join(f"dout{index}" for index in reversed(range(len(LINES) + CODE_BITS + 1)))
+    line_outputs = " ".join(f"dout{index}" for index in range(len(LINES)))
+    code_outputs = " ".join(f"dout{len(LINES) + index}" for index in range(CODE_BITS + 1))
+    code_nodes = " ".join(f"code{index}" for index in range(CODE_BITS)) + " done"
+    saved = ["v(done)", "v(ready)", *(f"v(code{index})" for index in range(CODE_BITS)), "v(a)", "v(b)", "v(strobe)",
+             "i(vanalog)", "v(xadc.vcmi)", *(f"v({node})" for pair in SUMMING.values() for node in pair)]
+    deck = f"""* snipe-tally conversion at vin = {vin_vr} VR
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {TOP}
+
+.param vin_diff = {vin_vr * VR}
+.param supply = {vdd}
+.param logic_supply = {vddd}
+
+* Supplies
+vanalog vdda 0 {{supply}}
+
+* Input and reference through their source impedances
+vinp inp_source 0 {{{INPUT_COMMON_MODE} + vin_diff / 2}}
+vinn inn_source 0 {{{INPUT_COMMON_MODE} - vin_diff / 2}}
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+vrefp refp_source 0 0.8
+vrefn refn_source 0 0.4
+rrefp refp_source refp 1k
+rrefn refn_source refn 1k
+
+* Clock, power-down and start from the logic supply
+vclock clk 0 pulse(0 {{logic_supply}} 30.75n 1n 1n 30.25n 62.5n)
+vpd pd_source 0 pwl(0 {{logic_supply}} {RELEASE} {{logic_supply}} {RELEASE + 1e-9} 0)
+vstart start_source 0 pwl(0 0 {START} 0 {START + 1e-9} {{logic_supply}})
+rpd pd_source pd 1k
+rstart start_source start 1k
+
+* Sequencer
+abridge_in [clk pd start] [dclk dpd dstart] logic_in
+abridge_bits [a b ready] [da db dready] comparator_in
+asequencer [dready db da dstart dpd dclk] [{outputs}] sequencer
+abridge_lines [{line_outputs}] [{" ".join(f"{name}_cell" for name in LINES)}] logic_out
+abridge_code [{code_outputs}] [{code_nodes}] logic_out
+{chr(10).join(f"rline_{name} {name}_cell {name} 1k" for name in LINES)}
+.model logic_in adc_bridge in_low={{logic_supply / 2}} in_high={{logic_supply / 2}} rise_delay=0.2n fall_delay=0.2n
+.model comparator_in adc_bridge in_low={{supply / 2}} in_high={{supply / 2}} rise_delay=0.2n fall_delay=0.2n
+.model logic_out dac_bridge out_low=0 out_high={{logic_supply}} t_rise=0.5n t_fall=0.5n input_load=1e-15
+.model sequencer d_cosim simulation="{COSIM}"
+cload_a a 0 3f
+cload_b b 0 3f
+cload_ready ready 0 3f
+
+* Converter
+xadc vdda 0 inp inn refp refn pd {" ".join(LINES)} a b ready snipe_tally_analog
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save {" ".join(saved)}
+tran 0.5n {stop:.9g} 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt {" ".join(saved)}
+quit
+.endc
+.end
+"""
+    (folder / "convert.cir").write_text(deck)
+
+
+def simulate(folder):
+    print("convert: running ngspice", flush=True)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "convert.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed with exit code {result.returncode}; see ngspice.log")
+    for stopped in ("Timestep too small", "simulation interrupted", "simulation(s) aborted"):
+        if stopped.lower() in text.lower():
+            raise MeasureError(f"ngspice reports '{stopped}'; see ngspice.log")
+    if not (folder / "convert.txt").exists():
+        raise MeasureError("ngspice wrote no convert.txt; see ngspice.log")
+
+
+def bit_at(time, values, moment, threshold):
+    return 1 if measure.value_at(time, values, moment) > threshold else -1
+
+
+def read_streams(table, vdd):
+    """The bits that the sequencer registered, read from the comparator outputs just before each registering edge."""
+    time = measure.column(table, "time")
+    a_wave, b_wave = measure.column(table, "v(a)"), measure.column(table, "v(b)")
+    threshold = vdd / 2
+    a_bits, b_bits = [[], []], [[0], [0]]
+    for half in range(2):
+        for period in range(HALF_PERIODS):
+            moment = slot_start(half, period, 5) - 2e-9
+            if period <= 72:
+                a_bits[half].append(bit_at(time, a_wave, moment, threshold))
+            if period >= 1:
+                b_bits[half].append(bit_at(time, b_wave, moment, threshold))
+    residue = bit_at(time, b_wave, slot_start(1, HALF_PERIODS, 2) - 2e-9, threshold)
+    measure.check_toggles("a", a_bits)
+    measure.check_toggles("b", [bits[1:] for bits in b_bits])
+    return a_bits, b_bits, residue
+
+
+def read_code(table, vddd, moment):
+    time = measure.column(table, "time")
+    code = 0
+    for index in range(CODE_BITS):
+        if measure.value_at(time, measure.column(table, f"v(code{index})"), moment) > vddd / 2:
+            code |= 1 << index
+    return code - (1 << CODE_BITS) if code >= 1 << (CODE_BITS - 1) else code
+
+
+def check_strobes(table, vddd):
+    time = measure.column(table, "time")
+    strobes = measure.rising_edges(time, measure.column(table, "v(strobe)"), vddd / 2)
+    expected = 2 * HALF_PERIODS + 1
+    if len(strobes) != expected:
+        raise MeasureError(f"{len(strobes)} strobes, not {expected}")
+
+
+def common_modes(table):
+    """Worst distance of each OTA's input common mode from vcmi at phi2 of the listed periods."""
+    time = measure.column(table, "time")
+    vcmi = measure.column(table, "v(xadc.vcmi)")
+    worst = {}
+    for ota, (plus, minus) in SUMMING.items():
+        plus_wave, minus_wave = measure.column(table, f"v({plus})"), measure.column(table, f"v({minus})")
+        distances = []
+        for half in range(2):
+            for period in CM_PERIODS:
+                moment = slot_start(half, period, 4) - 2e-9
+                common = (measure.value_at(time, plus_wave, moment) + measure.value_at(time, minus_wave, moment)) / 2
+                distance = common - measure.value_at(time, vcmi, moment)
+                print(f"{ota} input common mode, half {half} period {period}: {distance * 1e3:+.1f} mV from vcmi")
+                distances.append(distance)
+        worst[ota] = measure.worst(distances)
+    return worst
+
+
+def supply_current(table, start, end):
+    time = measure.column(table, "time")
+    current = measure.column(table, "i(vanalog)")
+    charge = 0.0
+    for index in range(1, len(time)):
+        if time[index] <= start or time[index - 1] >= end:
+            continue
+        left, right = max(time[index - 1], start), min(time[index], end)
+        charge += -(current[index - 1] + current[index]) / 2 * (right - left)
+    return charge / (end - start)
+
+
+def evaluate(table, vin_vr, vdd, vddd):
+    time = measure.column(table, "time")
+    expected = done_due()
+    ready = measure.rising_edges(time, measure.column(table, "v(ready)"), vdd / 2)
+    if not ready:
+        raise MeasureError("ready never rose")
+    print(f"convert: ready rose at {ready[0] * 1e6:.3f} us")
+    if ready[0] + CLOCK * (2 + 160 + 1) > START:
+        raise MeasureError(f"ready rose at {ready[0] * 1e6:.3f} us, too late for the wake-up wait to end before the start")
+    if time[-1] < expected + SETTLE_AFTER_DONE / 2:
+        raise MeasureError(f"the record ends at {time[-1] * 1e6:.3f} us, before done is due")
+    done = measure.check_done(measure.rising_edges(time, measure.column(table, "v(done)"), vddd / 2), expected, CLOCK / 2)
+    code = read_code(table, vddd, done + 5e-9)
+    check_strobes(table, vddd)
+    a_bits, b_bits, residue = read_streams(table, vdd)
+    count, decoded = measure.decode(a_bits, b_bits, residue)
+    print(f"convert: raw count {count}, decoded code {decoded}, code register {code}")
+    if decoded != code:
+        raise MeasureError(f"the code register holds {code} but the registered bits decode to {decoded}")
+    worst = common_modes(table)
+    for ota, distance in worst.items():
+        if abs(distance) > CM_LIMIT:
+            raise MeasureError(f"{ota} input common mode strays {distance * 1e3:+.1f} mV from vcmi")
+    current = supply_current(table, slot_start(0, 0, 0), done)
+    return {
+        "err_lsb": measure.code_error(code, vin_vr),
+        "code": code,
+        "idd_ua": current * 1e6,
+        "ota1_cm_mv": worst["ota1"] * 1e3,
+        "ota2_cm_mv": worst["ota2"] * 1e3,
+        "done_us": (done - RELEASE) * 1e6,
+    }
+
+
+def main():
+    try:
+        folder = Path(environment("DIR"))
+        vin_vr = float(environment("VIN_VR"))
+        vdd = float(environment("VDD"))
+        vddd = float(environment("VDDD"))
+        environment("NETLIST")
+        environment("HEADER")
+        if not COSIM.exists():
+            raise MeasureError(f"{COSIM} is missing; run make cosim first")
+        print(f"convert: corner {environment('CORNER')}, vin {vin_vr} VR, vdd {vdd} V", flush=True)
+        write_deck(folder, vin_vr, vdd, vddd)
+        simulate(folder)
+        figures = evaluate(measure.read_table(folder / "convert.txt"), vin_vr, vdd, vddd)
+    except MeasureError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(measure.figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,198 @@
+ota2 loop gain in the integrating phase
+
+* Supplies and bias stand-ins
+vint vdda 0 {vdd}
+vcmp vdda_cmp 0 {vdd}
+ipb ib 0 5u
+vvcmi vcmi_src 0 0.4
+rvcmi vcmi_src vcmi 2k
+vvcmo vcmo_src 0 0.55
+rvcmo vcmo_src vcmo 10k
+
+* Inputs and reference from 1 kOhm
+vv1p v1p_src 0 0.55
+vv1n v1n_src 0 0.55
+rv1p v1p_src v1p 1k
+rv1n v1n_src v1n 1k
+vrefp refp_src 0 0.8
+vrefn refn_src 0 0.4
+rrefp refp_src refp 1k
+rrefn refn_src refn 1k
+
+* Phase lines: reset until 8 us, then phi2 held; the dc values are the held state
+.param hi={vdd}
+vpd pd_src 0 0
+vpdb pdb_src 0 {hi}
+vrst rst_src 0 dc 0 pwl(0 {hi} 8u {hi} 8.001u 0)
+vrstb rstb_src 0 dc {hi} pwl(0 0 8u 0 8.001u {hi})
+vstop stop_src 0 dc 0 pwl(0 {hi} 8u {hi} 8.001u 0)
+vstopb stopb_src 0 dc {hi} pwl(0 0 8u 0 8.001u {hi})
+vsmp smp_src 0 dc 0 pwl(0 {hi} 8.002u {hi} 8.003u 0)
+vsmpb smpb_src 0 dc {hi} pwl(0 0 8.002u 0 8.003u {hi})
+vtre tre_src 0 dc {hi} pwl(0 0 8.004u 0 8.005u {hi})
+vtreb treb_src 0 dc 0 pwl(0 {hi} 8.004u {hi} 8.005u 0)
+vtrl trl_src 0 dc {hi} pwl(0 0 8.004u 0 8.005u {hi})
+vtrlb trlb_src 0 dc 0 pwl(0 {hi} 8.004u {hi} 8.005u 0)
+vkeep keep_src 0 {hi}
+vkeepb keepb_src 0 0
+vsref sref 0 0
+vsrefb srefb 0 {hi}
+vsrefx srefx 0 0
+vsrefxb srefxb 0 {hi}
+vswap swap 0 0
+vswapb swapb 0 {hi}
+
+* CMFB phases keep running: cmt in slots 0 and 1, cms in slots 4 and 5
+vcmt cmt_src 0 dc 0 pulse(0 {hi} 504n 1n 1n 122n 500n)
+vcmtb cmtb_src 0 dc {hi} pulse({hi} 0 504n 1n 1n 122n 500n)
+vcms cms_src 0 dc 0 pulse(0 {hi} 254n 1n 1n 122n 500n)
+vcmsb cmsb_src 0 dc {hi} pulse({hi} 0 254n 1n 1n 122n 500n)
+
+* Line source impedance
+rpd pd_src pd 200
+rpdb pdb_src pdb 200
+rrst rst_src rst 200
+rrstb rstb_src rstb 200
+rstop stop_src stop 200
+rstopb stopb_src stopb 200
+rsmp smp_src smp 200
+rsmpb smpb_src smpb 200
+rtre tre_src tre 200
+rtreb treb_src treb 200
+rtrl trl_src trl 200
+rtrlb trlb_src trlb 200
+rkeep keep_src keep 200
+rkeepb keepb_src keepb 200
+rcmt cmt_src cmt 200
+rcmtb cmtb_src cmtb 200
+rcms cms_src cms 200
+rcmsb cmsb_src cmsb 200
+
+xdut vdda 0 pd pdb vcmi vcmo ib v1p v1n refp refn o2p o2n smp smpb sref srefb srefx srefxb
++ stop stopb tre treb trl trlb rst rstb keep keepb swap swapb cms cmsb cmt cmtb integrator2
+
+* Next stage: comparator b in precharge and the wire
+xcmpb vdda_cmp 0 0 o2p o2n bq bqb comparator
+cwp o2p 0 20f
+cwn o2n 0 20f
+
+* DC memory for the nodes that only capacitors hold; the dc values are the state at t = 0
+vmsp msp 0 0.4
+lmsp xdut.sp msp 1e9
+vmsn msn 0 0.4
+lmsn xdut.sn msn 1e9
+vmbp mbp 0 0.55
+lmbp xdut.bp mbp 1e9
+vmbn mbn 0 0.55
+lmbn xdut.bn mbn 1e9
+vmfb mfb 0 0.35
+lmfb xdut.xota.vcmfb mfb 1e9
+vmop mop 0 0.55
+lmop xdut.xota.cmop mop 1e9
+vmon mon 0 0.55
+lmon xdut.xota.cmon mon 1e9
+vmbp2 mbp2 0 0.35
+lmbp2 xdut.xota.cmbp mbp2 1e9
+vmbn2 mbn2 0 0.35
+lmbn2 xdut.xota.cmbn mbn2 1e9
+
+* Differential test currents at the outputs and at the summing nodes
+iout o2n o2p dc 0 ac 1
+isum xdut.sn xdut.sp dc 0 ac 0
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(o2p) v(o2n) v(vcmi) v(vcmo) v(xdut.sp) v(xdut.sn) v(xdut.bp) v(xdut.bn) v(xdut.xota.vcmfb)
++ v(xdut.xota.cmop) v(xdut.xota.cmon) v(xdut.xota.cmbp) v(xdut.xota.cmbn) i(vint)
++ v(xdut.xota.tail) v(xdut.xota.fp) v(xdut.xota.fn) v(xdut.xota.yp) v(xdut.xota.vcn) v(xdut.xota.vcp)
++ v(xdut.xota.vbn) v(ib)
+
+* Settle the reset and the CMFB with the clocks running
+tran 1n 12.2u
+let last = length(v(o2p)) - 1
+let tsp = v(xdut.sp)[last]
+let tsn = v(xdut.sn)[last]
+let tbp = v(xdut.bp)[last]
+let tbn = v(xdut.bn)[last]
+let tfb = v(xdut.xota.vcmfb)[last]
+let top = v(xdut.xota.cmop)[last]
+let ton = v(xdut.xota.cmon)[last]
+let tbp2 = v(xdut.xota.cmbp)[last]
+let tbn2 = v(xdut.xota.cmbn)[last]
+let tocm = (v(o2p)[last] + v(o2n)[last])/2
+echo transient end: output common mode $&tocm V
+
+* Hold those levels for the operating point
+alter vmsp dc = $&tsp
+alter vmsn dc = $&tsn
+alter vmbp dc = $&tbp
+alter vmbn dc = $&tbn
+alter vmfb dc = $&tfb
+alter vmop dc = $&top
+alter vmon dc = $&ton
+alter vmbp2 dc = $&tbp2
+alter vmbn2 dc = $&tbn2
+op
+let icm = (v(xdut.sp) + v(xdut.sn))/2
+let ocm = (v(o2p) + v(o2n))/2
+let idiff = v(xdut.sp) - v(xdut.sn)
+let odiff = v(o2p) - v(o2n)
+let vcmi_pin = v(vcmi)
+let vcmo_pin = v(vcmo)
+let vfb = v(xdut.xota.vcmfb)
+let supply = -i(vint)*1e6
+set supply_ua = $&supply
+print icm vcmi_pin ocm vcmo_pin idiff odiff vfb
+print v(xdut.xota.tail) v(xdut.xota.fp) v(xdut.xota.fn) v(xdut.xota.yp) v(xdut.xota.vcn) v(xdut.xota.vcp) v(xdut.xota.vbn) v(ib)
+let icm_error = abs(icm - vcmi_pin)
+let ocm_error = abs(ocm - vcmo_pin)
+if icm_error > 0.02 or ocm_error > 0.02
+  echo ota2_loop: operating point off, input cm error $&icm_error V, output cm error $&ocm_error V
+  quit 1
+end
+
+* Two-port measurement at the outputs and the summing nodes
+ac dec 20 100 3g
+alter iout acmag = 0
+alter isum acmag = 1
+ac dec 20 100 3g
+let zoo = ac1.v(o2p) - ac1.v(o2n)
+let zso = ac1.v(xdut.sp) - ac1.v(xdut.sn)
+let zos = v(o2p) - v(o2n)
+let zss = v(xdut.sp) - v(xdut.sn)
+let det = zoo*zss - zos*zso
+let yoo = zss/det
+let yos = -zos/det
+let yso = -zso/det
+let yss = zoo/det
+
+* The OTA is the only non-reciprocal part, so it carries yos - yso
+let gm = yos - yso
+let detp = yoo*yss - yso*yso
+let zpso = -yso/detp
+let zpoo = yss/detp
+let loop = gm*zpso
+let open = gm*zpoo
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+let opendb = db(open)
+let ugf = -1
+let phase = -1000
+let gain = -1000
+meas ac ugf when loopdb=0 fall=1
+meas ac phase find loopph at=$&ugf
+meas ac gain find opendb at=1e3
+if ugf < 0 or phase < -999 or gain < -999
+  echo ota2_loop: loop gain never crossed unity
+  quit 1
+end
+let pm_deg = 180 + phase
+let ugf_mhz = ugf/1e6
+let gain_db = gain
+echo pm_deg = $&pm_deg
+echo gain_db = $&gain_db
+echo ugf_mhz = $&ugf_mhz
+echo ota2_ua = $supply_ua
+.endc
+.end

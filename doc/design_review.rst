@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of snipe-tally was reviewed before any circuit existed, and again after the ready change. Each finding below is a failing case worked by hand or with a behavioural calculation on the conversion equations. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A reset that shorts each Ci across itself ties the OTA inputs to vcmo instead of vcmi, so the PMOS input pair loses 0.14 V of tail headroom for a whole half at the slow corner.
+     - likely breaks codes_corners
+     - The reset ties both summing nodes to vcmi and shorts the two outputs together. In phi2 and phi4 the bottom plates of each pair are shorted.
+     - convert prints each OTA's input common mode at phi2 of periods 0, 1 and 72 of both halves and fails beyond 50 mV from vcmi
+   * - 2
+     - Flipping each Ci2 in place at the half boundary reverses its 0.2 V of common mode and lifts the OTA2 inputs to about 0.8 V.
+     - breaks codes_typical
+     - The inversion exchanges Ci2p and Ci2n between the sides with their orientation kept.
+     - the same common-mode print of convert in half 1; codes_typical
+   * - 3
+     - The loop benches have no DC operating point, because the summing nodes and the CMFB gates are held only by capacitors.
+     - false result of ota1_dc_gain, ota1_phase_margin and ota2_phase_margin
+     - Every capacitor-held node gets its DC level from a clocked transient, and the bench prints the operating point and fails beyond 20 mV.
+     - ota1_loop and ota2_loop guards
+   * - 4
+     - A stuck loop gives code 0, the ideal code at vin = 0, and a run shorter than the wake-up wait reads the reset value 0.
+     - false pass of codes_mismatch
+     - convert reads the code on the rising edge of done and fails unless done rose once at the predicted clock and a and b toggled in both halves.
+     - convert guards; ``tests/test_measure.py`` feeds a stuck a stream and a late done, which must fail
+   * - 5
+     - A bias core that never starts is settled from the first instant.
+     - false pass of the wake rows
+     - The wake benches compare their final values with a run with the core forced on and fail beyond 10%.
+     - wake_pd and wake_ramp; the planted fault ``tests/faults/no_startup.patch`` must fail wake_from_power_down
+   * - 6
+     - A vcmo made as vdda/2 is still 8% low 10 us after the ramp crosses 1.08 V at the fast corner.
+     - breaks wake_from_supply_ramp
+     - vcmi and vcmo are made from the bias current, and the current outputs are cascoded.
+     - wake_ramp at every corner
+   * - 7
+     - A plain folded cascode gives 55 to 61 dB at the fast corner, and a long cascode drops the folding pole.
+     - breaks ota1_dc_gain or ota1_phase_margin
+     - ota1 boosts its NMOS cascodes, which stay at L of 2 um or less.
+     - ota1_loop at every corner
+   * - 8
+     - The INL budget rested on 70 dB. At 62 dB the behavioural INL is 0.88 LSB.
+     - eats the margin of model_inl
+     - ota1 is budgeted at 66 dB or more at the worst corner.
+     - ota1_loop; the model row is not built yet and is pending
+   * - 9
+     - A conversion run must cover the wake-up too, which costs simulation time.
+     - eats the CI time aim
+     - The run is budgeted, and planted faults go on short benches.
+     - the CI log's timing of each bench
+   * - 10
+     - After the supplies ramp with pd low, the sequencer registers hold arbitrary values and done can be high with a meaningless code.
+     - breaks the known wake-up state
+     - The bias drives ready, and the sequencer is reset while pd is high or ready is low.
+     - wake_ramp prints when ready rose; convert fails when ready never rose. The logic bench that starts from random register states is not built yet and is pending
+   * - 11
+     - Each gain-boost loop of ota1 is a feedback amplifier of its own, which an outer loop margin can hide.
+     - hides an unstable amplifier
+     - ota1_loop breaks each booster loop at the booster output and reports its phase margin.
+     - the project's row ota1_booster_phase_margin, 55 degrees at every corner
+   * - 12
+     - A vddd 0.24 V below vdda leaves the first driver PMOS of every high phase line with 0.24 V of gate drive in power-down.
+     - breaks power_down_current for an allowed supply
+     - vdda and vddd come from one source and stay within 50 mV. The port table says so.
+     - pd_current with vddd 50 mV below vdda at the fast corner; not built yet and pending
+   * - 13
+     - A start pulse given with the pd release arrives while ready is still low and is lost.
+     - breaks every code row when convert starts with the release
+     - A start during the wait is held, one during the reset is ignored, and convert starts 12 us after the release.
+     - convert's done guard; the logic bench is not built yet and is pending
+   * - 14
+     - A run of 85 us ends before done.
+     - breaks every code row
+     - The run is 87 us and done is predicted from the clock edge that took the start.
+     - convert's done guard
+   * - 15
+     - ready drove the asynchronous reset directly, so a release near a clock edge leaves part of the sequencer in reset for one more edge.
+     - breaks the known wake-up state
+     - One reset, asserted by pd or a low ready and released through two flip-flops.
+     - ``rtl/sequencer.sv``; the logic bench and the flow's recovery and removal checks are not built yet and are pending
+   * - 16
+     - ready's supply trip tracked the thresholds and moved to 1.10 V at ss and -40 C.
+     - breaks wake_from_supply_ramp at the slow corner
+     - ready rises on the core current alone, below 1.0 V of vdda at ss and -40 C.
+     - wake_ramp prints the vdda at which ready rose and fails above 1.0 V
+   * - 17
+     - The booster loop was to be broken at a net inside the drawn integrator1.
+     - a check that cannot run on the extracted cell
+     - Each booster output and the cascode gate it drives are separate pins of integrator1, joined in the analog top.
+     - ota1_loop's booster_pm_deg on the schematic; the extracted cell is not drawn yet
+   * - 18
+     - A proxy converter of 391 MOSFETs took 27 minutes a run, and its StrongARM stopped with a too small time step at ff and 105 C.
+     - eats the CI time aim, and a corner row cannot run
+     - The analog top is held near 300 MOSFETs with short phase-line drivers, and the comparator runs alone at ff and 105 C first.
+     - comparator_decide at every corner; the CI log's timing of convert

@@ -1,0 +1,345 @@
+v {xschem version=3.4.8RC file_version=1.3
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -200 30 0 0 {name=p2 lab=vssa}
+C {ipin.sym} -200 60 0 0 {name=p3 lab=pd}
+C {ipin.sym} -200 90 0 0 {name=p4 lab=pdb}
+C {opin.sym} -200 120 0 0 {name=p5 lab=vcmi}
+C {opin.sym} -200 150 0 0 {name=p6 lab=vcmo}
+C {iopin.sym} -200 180 0 0 {name=p7 lab=ib1}
+C {iopin.sym} -200 210 0 0 {name=p8 lab=ib2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn1
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vssa}
+T {core unit, weak inversion at 1 uA} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=Mn2
+l=4u
+w=64u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=core_drain}
+C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=degeneration}
+C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vssa}
+T {eight units, so K = 8} 280 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=Rs
+w=0.5u
+l=45u
+model=rppd
+body=vssa
+spiceprefix=X
+b=2
+m=1}
+C {lab_pin.sym} 680 -30 0 1 {name=l9 sig_type=std_logic lab=degeneration}
+C {lab_pin.sym} 680 30 0 1 {name=l10 sig_type=std_logic lab=vssa}
+T {70 k, 1 uA a branch at tt} 620 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=Mc
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1040 -30 0 1 {name=l11 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1000 0 0 0 {name=l12 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1040 30 0 1 {name=l13 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1040 0 0 1 {name=l14 sig_type=std_logic lab=vssa}
+T {cascode gate one Vgs above nbias} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=Mk
+l=0.13u
+w=3.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1380 -30 0 1 {name=l15 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1340 0 0 0 {name=l16 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1380 30 0 1 {name=l17 sig_type=std_logic lab=core_drain}
+C {lab_pin.sym} 1380 0 0 1 {name=l18 sig_type=std_logic lab=vssa}
+T {8x Mc: Mn2 drain sits at nbias} 1300 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=Mp1
+l=6u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l19 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 220 0 0 {name=l20 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 250 0 1 {name=l21 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 20 220 0 1 {name=l22 sig_type=std_logic lab=vdda}
+T {long for supply rejection} -60 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 220 0 0 {name=Mp2
+l=6u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 360 190 0 1 {name=l23 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 220 0 0 {name=l24 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 360 250 0 1 {name=l25 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 360 220 0 1 {name=l26 sig_type=std_logic lab=vdda}
+T {kept small: pbias area sets wake time} 280 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 220 0 0 {name=Msup
+l=20u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 700 190 0 1 {name=l27 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 660 220 0 0 {name=l28 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 250 0 1 {name=l29 sig_type=std_logic lab=start}
+C {lab_pin.sym} 700 220 0 1 {name=l30 sig_type=std_logic lab=vdda}
+T {weak pull-up, about 20 nA} 620 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 220 0 0 {name=Msense
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1040 190 0 1 {name=l31 sig_type=std_logic lab=start}
+C {lab_pin.sym} 1000 220 0 0 {name=l32 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1040 250 0 1 {name=l33 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1040 220 0 1 {name=l34 sig_type=std_logic lab=vssa}
+T {as Mn1, so it beats Msup once running} 960 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 220 0 0 {name=Mstart
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1380 190 0 1 {name=l35 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1340 220 0 0 {name=l36 sig_type=std_logic lab=start}
+C {lab_pin.sym} 1380 250 0 1 {name=l37 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1380 220 0 1 {name=l38 sig_type=std_logic lab=vssa}
+T {start-up: kicks current into nbias} 1300 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=Mpd1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 410 0 1 {name=l39 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 440 0 0 {name=l40 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 470 0 1 {name=l41 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 440 0 1 {name=l42 sig_type=std_logic lab=vssa}
+T {power-down clamp} -60 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 440 0 0 {name=Mpd2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 410 0 1 {name=l43 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 320 440 0 0 {name=l44 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 360 470 0 1 {name=l45 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 360 440 0 1 {name=l46 sig_type=std_logic lab=vssa}
+T {power-down clamp} 280 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 440 0 0 {name=Mpd3
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 700 410 0 1 {name=l47 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 660 440 0 0 {name=l48 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 700 470 0 1 {name=l49 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 700 440 0 1 {name=l50 sig_type=std_logic lab=vdda}
+T {power-down clamp} 620 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 440 0 0 {name=Mpd4
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1040 410 0 1 {name=l51 sig_type=std_logic lab=start}
+C {lab_pin.sym} 1000 440 0 0 {name=l52 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1040 470 0 1 {name=l53 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1040 440 0 1 {name=l54 sig_type=std_logic lab=vssa}
+T {holds start low in power down} 960 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 440 0 0 {name=Mp3
+l=6u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1380 410 0 1 {name=l55 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1340 440 0 0 {name=l56 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1380 470 0 1 {name=l57 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1380 440 0 1 {name=l58 sig_type=std_logic lab=vdda}
+T {1 uA for vcmi} 1300 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R1
+w=0.5u
+l=45u
+model=rppd
+body=vssa
+spiceprefix=X
+b=5
+m=1}
+C {lab_pin.sym} 0 630 0 1 {name=l59 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 0 690 0 1 {name=l60 sig_type=std_logic lab=vcmi_foot}
+T {140 k, PTAT part of vcmi} -60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 660 0 0 {name=Md1
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 630 0 1 {name=l61 sig_type=std_logic lab=vcmi_foot}
+C {lab_pin.sym} 320 660 0 0 {name=l62 sig_type=std_logic lab=vcmi_foot}
+C {lab_pin.sym} 360 690 0 1 {name=l63 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 360 660 0 1 {name=l64 sig_type=std_logic lab=vssa}
+T {CTAT part of vcmi} 280 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 660 0 0 {name=Ci
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 680 630 0 1 {name=l65 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 680 690 0 1 {name=l66 sig_type=std_logic lab=vssa}
+T {2 pF against top-plate kicks} 620 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 660 0 0 {name=Mpd5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1040 630 0 1 {name=l67 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1000 660 0 0 {name=l68 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1040 690 0 1 {name=l69 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1040 660 0 1 {name=l70 sig_type=std_logic lab=vssa}
+T {vcmi to 0 V in power down} 960 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 660 0 0 {name=Mp4
+l=6u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1380 630 0 1 {name=l71 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1340 660 0 0 {name=l72 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1380 690 0 1 {name=l73 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1380 660 0 1 {name=l74 sig_type=std_logic lab=vdda}
+T {1 uA for vcmo} 1300 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R2
+w=0.5u
+l=70u
+model=rppd
+body=vssa
+spiceprefix=X
+b=7
+m=1}
+C {lab_pin.sym} 0 850 0 1 {name=l75 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 0 910 0 1 {name=l76 sig_type=std_logic lab=vcmo_foot}
+T {290 k, PTAT part of vcmo} -60 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 880 0 0 {name=Md2
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 850 0 1 {name=l77 sig_type=std_logic lab=vcmo_foot}
+C {lab_pin.sym} 320 880 0 0 {name=l78 sig_type=std_logic lab=vcmo_foot}
+C {lab_pin.sym} 360 910 0 1 {name=l79 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 360 880 0 1 {name=l80 sig_type=std_logic lab=vssa}
+T {CTAT part of vcmo} 280 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 880 0 0 {name=Co
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 680 850 0 1 {name=l81 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 680 910 0 1 {name=l82 sig_type=std_logic lab=vssa}
+T {1 pF against CMFB kicks} 620 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 880 0 0 {name=Mpd6
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1040 850 0 1 {name=l83 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1000 880 0 0 {name=l84 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1040 910 0 1 {name=l85 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1040 880 0 1 {name=l86 sig_type=std_logic lab=vssa}
+T {vcmo to 0 V in power down} 960 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 880 0 0 {name=Mo1
+l=4u
+w=40u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1380 850 0 1 {name=l87 sig_type=std_logic lab=sink1}
+C {lab_pin.sym} 1340 880 0 0 {name=l88 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1380 910 0 1 {name=l89 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1380 880 0 1 {name=l90 sig_type=std_logic lab=vssa}
+T {five units of Mn1, 5 uA} 1300 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=Mk1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l91 sig_type=std_logic lab=ib1}
+C {lab_pin.sym} -20 1100 0 0 {name=l92 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 20 1130 0 1 {name=l93 sig_type=std_logic lab=sink1}
+C {lab_pin.sym} 20 1100 0 1 {name=l94 sig_type=std_logic lab=vssa}
+T {5x Mc; short L keeps the off leak low} -60 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1100 0 0 {name=Mo2
+l=4u
+w=40u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 1070 0 1 {name=l95 sig_type=std_logic lab=sink2}
+C {lab_pin.sym} 320 1100 0 0 {name=l96 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 360 1130 0 1 {name=l97 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 360 1100 0 1 {name=l98 sig_type=std_logic lab=vssa}
+T {five units of Mn1, 5 uA} 280 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1100 0 0 {name=Mk2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 700 1070 0 1 {name=l99 sig_type=std_logic lab=ib2}
+C {lab_pin.sym} 660 1100 0 0 {name=l100 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 700 1130 0 1 {name=l101 sig_type=std_logic lab=sink2}
+C {lab_pin.sym} 700 1100 0 1 {name=l102 sig_type=std_logic lab=vssa}
+T {5x Mc; short L keeps the off leak low} 620 1150 0 0 0.2 0.2 {}
+T {Constant-gm bias} 0 -120 0 0 0.3 0.3 {}
+T {pd high turns the core off and pulls every output to a rail.} 0 -90 0 0 0.3 0.3 {}
+T {vcmi and vcmo are a diode Vgs plus the bias current in rppd, so their temperature drifts cancel.} 0 -65 0 0 0.3 0.3 {}
