@@ -4,10 +4,21 @@ comparator decision time and current at 1 mV
 vcmp vdda_cmp 0 {vdd}
 vclkdrv vdda_clk 0 {vdd}
 
-* Strobe every 500 ns, 62.5 ns high, through a kit inverter
-vstrobe clkin 0 pulse({vdd} 0 100n 1n 1n 61.5n 500n)
-xinvp clk clkin vdda_clk vdda_clk sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xinvn clk clkin 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* Strobe every 500 ns, 62.5 ns high, from the logic through its phase line driver
+vstrobe strobe_src 0 pulse(0 {vddd} 100n 1n 1n 61.5n 500n)
+rstrobe strobe_src strobe 1k
+xdriver vdda_clk 0 strobe clk clkb clkl clklb clock_driver
+cwire_e clk 0 15f
+cwire_eb clkb 0 15f
+cwire_l clkl 0 15f
+cwire_lb clklb 0 15f
+
+* The other comparator on the same strobe, 10 mV apart so that it never hangs
+vloadp loadp 0 0.555
+vloadn loadn 0 0.545
+xload vdda_clk 0 clk loadp loadn loadq loadqb comparator
+cloadq loadq 0 20f
+cloadqb loadqb 0 20f
 
 * Inputs at 0.55 V common mode, 1 mV steps between strobes, from 1 kOhm
 .param hd=0.5m

@@ -39,7 +39,7 @@ C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vssa}
-T {input pair, 2 um2 each for offset sigma near 4 mV} 300 42 0 0 0.18 0.18 {layer=8}
+T {input pair, 2 um2 each: offset sigma 5.5 mV over 16 mismatch seeds at tt} 300 42 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 0 0 0 {name=MN2
 l=0.5u
 w=4u

@@ -356,7 +356,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l97 sig_type=std_logic lab=sp}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 sig_type=std_logic lab=vssa}
-T {1/0.5 n with 1/0.13 p at vcmi: about 1 ns with Cs2 at ss, and little channel charge to move the summing-node common mode} -40 1042 0 0 0.18 0.18 {layer=8}
+T {1/0.5 n with 1/0.13 p at vcmi: 4.7 kOhm at ss, under 1 ns with Cs2, and little channel charge to shift the summing-node common mode} -40 1042 0 0 0.18 0.18 {layer=8}
 T {small NMOS at vcmi: reset lasts several slots and its charge shifts the input common mode} -40 1242 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1200 0 0 {name=MNRSN
 l=0.5u
