@@ -118,7 +118,8 @@ cload_ready ready 0 3f
 * Converter
 xadc vdda 0 inp inn refp refn pd {" ".join(LINES)} a b ready snipe_tally_analog
 
-.options method=gear reltol=1e-4
+* Keep the default trapezoidal method and tolerances, which take half the time of gear at 1e-4
+.options reltol=1e-3
 .control
 set num_threads=1
 save {" ".join(saved)}

@@ -22,16 +22,19 @@ rrefp refps refp 1k
 rrefn refns refn 1k
 
 * phase lines
-* The dc values hold the phi2 state for op and ac, while the transient first
-* resets for treset and then holds phi2 with the CMFB clocked.
+* The dc values hold the phi2 state for op and ac. The transient first resets
+* during phi1, as in period 0, and then holds phi2 with the CMFB clocked. The
+* top plates open before the bottom plates, so Cs1 keeps the sampled charge.
 vrst rst_s 0 dc 0 pwl(0 {vdd} {treset} {vdd} {treset+1n} 0)
 vrstb rstb_s 0 dc {vdd} pwl(0 0 {treset} 0 {treset+1n} {vdd})
 vstop stop_s 0 dc 0 pwl(0 {vdd} {treset} {vdd} {treset+1n} 0)
 vstopb stopb_s 0 dc {vdd} pwl(0 0 {treset} 0 {treset+1n} {vdd})
-vtre tre_s 0 dc {vdd} pwl(0 0 {treset+5n} 0 {treset+6n} {vdd})
-vtreb treb_s 0 dc 0 pwl(0 {vdd} {treset+5n} {vdd} {treset+6n} 0)
-vtrl trl_s 0 dc {vdd} pwl(0 0 {treset+5n} 0 {treset+6n} {vdd})
-vtrlb trlb_s 0 dc 0 pwl(0 {vdd} {treset+5n} {vdd} {treset+6n} 0)
+vsin sin_s 0 dc 0 pwl(0 {vdd} {treset+3n} {vdd} {treset+4n} 0)
+vsinb sinb_s 0 dc {vdd} pwl(0 0 {treset+3n} 0 {treset+4n} {vdd})
+vtre tre_s 0 dc {vdd} pwl(0 0 {treset+6n} 0 {treset+7n} {vdd})
+vtreb treb_s 0 dc 0 pwl(0 {vdd} {treset+6n} {vdd} {treset+7n} 0)
+vtrl trl_s 0 dc {vdd} pwl(0 0 {treset+9n} 0 {treset+10n} {vdd})
+vtrlb trlb_s 0 dc 0 pwl(0 {vdd} {treset+9n} {vdd} {treset+10n} 0)
 vcmt cmt_s 0 dc 0 pulse(0 {vdd} 4n 1n 1n {2*slot-5n} {period})
 vcmtb cmtb_s 0 dc {vdd} pulse({vdd} 0 4n 1n 1n {2*slot-5n} {period})
 vcms cms_s 0 dc 0 pulse(0 {vdd} {4*slot+4n} 1n 1n {2*slot-5n} {period})
@@ -40,6 +43,8 @@ rrst rst_s rst 200
 rrstb rstb_s rstb 200
 rstop stop_s stop 200
 rstopb stopb_s stopb 200
+rsin sin_s sin 200
+rsinb sinb_s sinb 200
 rtre tre_s tre 200
 rtreb treb_s treb 200
 rtrl trl_s trl 200
@@ -53,13 +58,15 @@ vhigh high 0 {vdd}
 
 * device under test
 x1 vdda vssa vssa high vcmi vcmo ib inp inn refp refn o1p o1n c1p c1n
-+ low high low high low high low high stop stopb tre treb trl trlb rst rstb cms cmsb cmt cmtb
++ sin sinb low high low high low high stop stopb tre treb trl trlb rst rstb cms cmsb cmt cmtb
 + bop bon gcp gcn integrator1
 
 * next stage: integrator2 sampling capacitors and comparator a, reset
+* The comparator has its own supply, so that vdda carries only integrator1.
 cnextp o1p 0 100f
 cnextn o1n 0 100f
-xcmp vdda vssa low o1p o1n cq cqb comparator
+vddc vddc 0 {vdd}
+xcmp vddc vssa low o1p o1n cq cqb comparator
 
 * main loop break at the Ci1 output plates, closed at dc
 * Each side takes a voltage and a current injection (double injection), so
@@ -80,11 +87,11 @@ vbin bmn bon dc 0
 ibn 0 bmn dc 0 ac 0
 
 * dc memory of the nodes that only capacitors hold
-* Each path is open in the transient and closed for op and ac. Its choke
-* is raised to 1e12 H only after the transient, which stalls on so large an
-* inductance. The summing
+* Each path is open in the transient and closed for op and ac. The summing
 * nodes and the CMFB gate follow the outputs with the shift found in the
-* transient, so the dc loops stay closed; the others take a fixed level.
+* transient, so the dc loops stay closed, and the other nodes take a fixed
+* level. Each choke is raised to 1e12 H only after the transient, because the
+* transient stalls at its first step with so large an inductance.
 vmsp o1p msp1 0
 rmsp msp1 msp2 1e15
 lmsp msp2 x1.sump 1u

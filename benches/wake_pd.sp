@@ -16,7 +16,10 @@ cpd_late pd_late 0 60f
 cpdb_late pdb_late 0 60f
 
 * Bias under test
-xbias vdda_bias vssa pd pdb vcmi vcmo ib1 ib2 bias
+xbias vdda_bias vssa pd pdb vcmi vcmo ib1 ib2 ready bias
+
+* Sequencer reset input on ready
+cready ready 0 10f
 
 * Integrator bias inputs, each a diode-connected PMOS, read through 0 V sources
 vsense1 vdda_load load1 0
@@ -32,7 +35,7 @@ ccmfb vcmo 0 1p
 iforce xbias.pbias 0 pwl(0 0 {release+100n} 0 {release+110n} {force} {release+1.1u} {force} {release+1.11u} 0)
 
 .control
-save v(vcmi) v(vcmo) i(vsense1) i(vsense2) i(vbias)
+save v(vdda_bias) v(vcmi) v(vcmo) v(ready) i(vsense1) i(vsense2) i(vbias)
 set wr_singlescale
 set wr_vecnames
 
@@ -60,6 +63,28 @@ echo "ib1_ua = $&ib1_final"
 echo "ib2_ua = $&ib2_final"
 echo "bias_ua = $&active_ua"
 echo "bias_pd_ua = $&pd_ua"
+
+* Check ready, low in power down and up once after the release
+let supply = v(vdda_bias)[0]
+let release_time = 5e-6
+let half = supply / 2
+set half = "$&half"
+let ready_rise = -1
+let ready_pd_max = -1
+let ready_final = -1
+meas tran ready_rise when v(ready)=$half rise=last
+meas tran ready_pd_max max v(ready) from=1u to=4.9u
+meas tran ready_final min v(ready) from=40u to=45u
+if ( ready_pd_max < 0 | ready_pd_max > 0.1 * supply )
+  echo "wake_pd: ready is not low in power down"
+  quit 1
+end
+if ( ready_rise < release_time | ready_final < 0.9 * supply )
+  echo "wake_pd: ready did not rise after the release"
+  quit 1
+end
+let ready_us = (ready_rise - release_time) * 1e6
+echo "ready_us = $&ready_us"
 
 * Run again with the core forced on, for the reference values
 alterparam force=5u

@@ -14,7 +14,10 @@ cpd_late pd_late 0 60f
 cpdb_late pdb_late 0 60f
 
 * Bias under test
-xbias vdda vssa pd pdb vcmi vcmo ib1 ib2 bias
+xbias vdda vssa pd pdb vcmi vcmo ib1 ib2 ready bias
+
+* Sequencer reset input on ready
+cready ready 0 10f
 
 * Integrator bias inputs, each a diode-connected PMOS, read through 0 V sources
 vsense1 vdda load1 0
@@ -30,7 +33,7 @@ ccmfb vcmo 0 1p
 iforce xbias.pbias 0 pwl(0 0 {kick} 0 {kick+10n} {force} {kick+1u} {force} {kick+1.01u} 0)
 
 .control
-save v(vdda) v(vcmi) v(vcmo) i(vsense1) i(vsense2)
+save v(vdda) v(vcmi) v(vcmo) v(ready) i(vsense1) i(vsense2)
 set wr_singlescale
 set wr_vecnames
 
@@ -51,6 +54,26 @@ echo "vcmi_v = $&vcmi_final"
 echo "vcmo_v = $&vcmo_final"
 echo "ib1_ua = $&ib1_final"
 echo "ib2_ua = $&ib2_final"
+
+* Find where ready last rose through half of vdda, ignoring the first few hundred mV
+let ready_margin = v(ready) - v(vdda) / 2 - 0.1 * (v(vdda) lt 0.3)
+let ready_rise = -1
+let ready_vdd = -1
+let ready_final = -1
+meas tran ready_rise when ready_margin=0 rise=last
+meas tran ready_vdd find v(vdda) when ready_margin=0 rise=last
+meas tran ready_final min v(ready) from=130u to=140u
+if ( ready_rise < 0 | ready_vdd < 0 | ready_final < 0.9 * vdda[last] )
+  echo "wake_ramp: ready never rose"
+  quit 1
+end
+let ready_us = ready_rise * 1e6
+echo "ready_us = $&ready_us"
+echo "ready_vdd = $&ready_vdd"
+if ( ready_vdd > 1.0 )
+  echo "wake_ramp: ready rose above 1.0 V of vdda"
+  quit 1
+end
 
 * Run again with the core forced on, for the reference values
 alterparam force=5u

@@ -1,4 +1,5 @@
 // snipe-tally conversion sequencer
+`timescale 1ns / 1ps
 
 module sequencer (
   input  logic        clk,

@@ -1,6 +1,6 @@
 * snipe-tally analog top
 
-.subckt snipe_tally_analog vdda vssa inp inn refp refn pd sin sinx stop1 tr1 sref1 srefx1 rst1 smp2 stop2 tr2 sref2 srefx2 rst2 keep swap cms cmt strobe a b
+.subckt snipe_tally_analog vdda vssa inp inn refp refn pd sin sinx stop1 tr1 sref1 srefx1 rst1 smp2 stop2 tr2 sref2 srefx2 rst2 keep swap cms cmt strobe a b ready
 
 * Phase line drivers
 xdriver_pd vdda vssa pd pd_e pd_eb pd_l pd_lb clock_driver
@@ -24,7 +24,7 @@ xdriver_cmt vdda vssa cmt cmt_e cmt_eb cmt_l cmt_lb clock_driver
 xdriver_strobe vdda vssa strobe strobe_e strobe_eb strobe_l strobe_lb clock_driver
 
 * Bias
-xbias vdda vssa pd_e pd_eb vcmi vcmo ib1 ib2 bias
+xbias vdda vssa pd_e pd_eb vcmi vcmo ib1 ib2 ready bias
 
 * First integrator, its OTA outputs joined to its Ci1 plates here
 xint1 vdda vssa pd_e pd_eb vcmi vcmo ib1 inp inn refp refn o1p o1n c1p c1n
@@ -59,6 +59,7 @@ cwire_refp refp vssa 40f
 cwire_refn refn vssa 40f
 cwire_a a vssa 5f
 cwire_b b vssa 5f
+cwire_ready ready vssa 5f
 cwire_pd_e pd_e vssa 15f
 cwire_pd_eb pd_eb vssa 15f
 cwire_pd_l pd_l vssa 15f

@@ -13,6 +13,7 @@ C {opin.sym} -200 120 0 0 {name=p5 lab=vcmi}
 C {opin.sym} -200 150 0 0 {name=p6 lab=vcmo}
 C {iopin.sym} -200 180 0 0 {name=p7 lab=ib1}
 C {iopin.sym} -200 210 0 0 {name=p8 lab=ib2}
+C {opin.sym} -200 240 0 0 {name=p9 lab=ready}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn1
 l=4u
 w=8u
@@ -340,6 +341,198 @@ C {lab_pin.sym} 660 1100 0 0 {name=l100 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 700 1130 0 1 {name=l101 sig_type=std_logic lab=sink2}
 C {lab_pin.sym} 700 1100 0 1 {name=l102 sig_type=std_logic lab=vssa}
 T {5x Mc; short L keeps the off leak low} 620 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=Mren
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l201 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} -20 1320 0 0 {name=l202 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 1350 0 1 {name=l203 sig_type=std_logic lab=stack0}
+C {lab_pin.sym} 20 1320 0 1 {name=l204 sig_type=std_logic lab=vssa}
+T {opens the stack in power down} -60 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1320 0 0 {name=Mra1
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 1290 0 1 {name=l205 sig_type=std_logic lab=stack0}
+C {lab_pin.sym} 320 1320 0 0 {name=l206 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 360 1350 0 1 {name=l207 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 360 1320 0 1 {name=l208 sig_type=std_logic lab=vssa}
+T {four Mn1 units in series, I/4} 280 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1320 0 0 {name=Mra2
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 700 1290 0 1 {name=l209 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 660 1320 0 0 {name=l210 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 700 1350 0 1 {name=l211 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 700 1320 0 1 {name=l212 sig_type=std_logic lab=vssa}
+T {unit of Mn1} 620 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1320 0 0 {name=Mra3
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1040 1290 0 1 {name=l213 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 1000 1320 0 0 {name=l214 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1040 1350 0 1 {name=l215 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 1040 1320 0 1 {name=l216 sig_type=std_logic lab=vssa}
+T {unit of Mn1} 960 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1320 0 0 {name=Mra4
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1380 1290 0 1 {name=l217 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 1340 1320 0 0 {name=l218 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1380 1350 0 1 {name=l219 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1380 1320 0 1 {name=l220 sig_type=std_logic lab=vssa}
+T {unit of Mn1} 1300 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=Mrd
+l=6u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l221 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 1540 0 0 {name=l222 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 1570 0 1 {name=l223 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 1540 0 1 {name=l224 sig_type=std_logic lab=vdda}
+T {long for matching} -60 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1540 0 0 {name=Mrp
+l=6u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 360 1510 0 1 {name=l225 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 1540 0 0 {name=l226 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 360 1570 0 1 {name=l227 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 360 1540 0 1 {name=l228 sig_type=std_logic lab=vdda}
+T {I/4 into the sense node} 280 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1540 0 0 {name=Mrn
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 700 1510 0 1 {name=l229 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 660 1540 0 0 {name=l230 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 700 1570 0 1 {name=l231 sig_type=std_logic lab=detect}
+C {lab_pin.sym} 700 1540 0 1 {name=l232 sig_type=std_logic lab=vssa}
+T {unit of Mn1 at a quarter of its density} 620 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 1540 0 0 {name=Rd
+w=0.5u
+l=45u
+model=rppd
+body=vssa
+spiceprefix=X
+b=15
+m=1}
+C {lab_pin.sym} 1020 1510 0 1 {name=l233 sig_type=std_logic lab=detect}
+C {lab_pin.sym} 1020 1570 0 1 {name=l234 sig_type=std_logic lab=hyst}
+T {374 k, trips at half the core current} 960 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 1540 0 0 {name=Rh
+w=0.5u
+l=45u
+model=rppd
+body=vssa
+spiceprefix=X
+b=7
+m=1}
+C {lab_pin.sym} 1360 1510 0 1 {name=l235 sig_type=std_logic lab=hyst}
+C {lab_pin.sym} 1360 1570 0 1 {name=l236 sig_type=std_logic lab=vssa}
+T {187 k, added once ready is high} 1300 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=Mrs
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l237 sig_type=std_logic lab=hyst}
+C {lab_pin.sym} -20 1760 0 0 {name=l238 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 20 1790 0 1 {name=l239 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 1760 0 1 {name=l240 sig_type=std_logic lab=vssa}
+T {shorts Rh while ready is low} -60 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1760 0 0 {name=Mrpd
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 1730 0 1 {name=l241 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 320 1760 0 0 {name=l242 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 360 1790 0 1 {name=l243 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 360 1760 0 1 {name=l244 sig_type=std_logic lab=vssa}
+T {ready low in power down} 280 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1760 0 0 {name=Mi1n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 700 1730 0 1 {name=l245 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 660 1760 0 0 {name=l246 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 700 1790 0 1 {name=l247 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 700 1760 0 1 {name=l248 sig_type=std_logic lab=vssa}
+T {minimum} 620 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1760 0 0 {name=Mi1p
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1040 1730 0 1 {name=l249 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1000 1760 0 0 {name=l250 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1040 1790 0 1 {name=l251 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1040 1760 0 1 {name=l252 sig_type=std_logic lab=vdda}
+T {minimum} 960 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1760 0 0 {name=Mi2n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1380 1730 0 1 {name=l253 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1340 1760 0 0 {name=l254 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1380 1790 0 1 {name=l255 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1380 1760 0 1 {name=l256 sig_type=std_logic lab=vssa}
+T {drives the logic input} 1300 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1760 0 0 {name=Mi2p
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1720 1730 0 1 {name=l257 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 1760 0 0 {name=l258 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1720 1790 0 1 {name=l259 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1720 1760 0 1 {name=l260 sig_type=std_logic lab=vdda}
+T {drives the logic input} 1640 1810 0 0 0.2 0.2 {}
 T {Constant-gm bias} 0 -120 0 0 0.3 0.3 {}
 T {pd high turns the core off and pulls every output to a rail.} 0 -90 0 0 0.3 0.3 {}
 T {vcmi and vcmo are a diode Vgs plus the bias current in rppd, so their temperature drifts cancel.} 0 -65 0 0 0.3 0.3 {}
+T {ready compares a quarter of the core current with a degenerated unit of Mn1, a scaled copy of the core's own balance,} 0 -40 0 0 0.3 0.3 {}
+T {so it trips near half the final current at every corner. Rh gives the hysteresis.} 0 -15 0 0 0.3 0.3 {}

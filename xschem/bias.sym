@@ -9,7 +9,7 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-B 4 -60 -20 60 160 {}
+B 4 -60 -20 60 180 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 T {vdda} -55 -6 0 0 0.2 0.2 {}
@@ -34,5 +34,8 @@ T {ib1} -55 114 0 0 0.2 0.2 {}
 L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=ib2 dir=inout}
 T {ib2} -55 134 0 0 0.2 0.2 {}
+L 4 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=ready dir=out}
+T {ready} -55 154 0 0 0.2 0.2 {}
 T {@symname} -55 -40 0 0 0.3 0.3 {}
 T {@name} 65 -40 0 0 0.2 0.2 {}

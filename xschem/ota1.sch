@@ -163,13 +163,13 @@ C {lab_pin.sym} 2620 260 0 0 {name=l108 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2660 290 0 1 {name=l109 sig_type=std_logic lab=bop}
 C {lab_pin.sym} 2660 260 0 1 {name=l110 sig_type=std_logic lab=vdda}
 T {senses the folding node} 2600 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=MNBDP w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=MNBDP w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 490 0 1 {name=l111 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 2380 520 0 0 {name=l112 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 2420 550 0 1 {name=l113 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2420 520 0 1 {name=l114 sig_type=std_logic lab=vssa}
-T {L = 4 um for booster gain} 2360 568 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 520 0 0 {name=MNBOP w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short mirror puts its pole near 200 MHz, far above the booster unity gain} 2360 568 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 520 0 0 {name=MNBOP w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 490 0 1 {name=l115 sig_type=std_logic lab=bop}
 C {lab_pin.sym} 2620 520 0 0 {name=l116 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 2660 550 0 1 {name=l117 sig_type=std_logic lab=vssa}
@@ -193,13 +193,13 @@ C {lab_pin.sym} 3100 260 0 0 {name=l128 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 3140 290 0 1 {name=l129 sig_type=std_logic lab=bon}
 C {lab_pin.sym} 3140 260 0 1 {name=l130 sig_type=std_logic lab=vdda}
 T {senses the folding node} 3080 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 520 0 0 {name=MNBDN w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 520 0 0 {name=MNBDN w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 490 0 1 {name=l131 sig_type=std_logic lab=bdn}
 C {lab_pin.sym} 2860 520 0 0 {name=l132 sig_type=std_logic lab=bdn}
 C {lab_pin.sym} 2900 550 0 1 {name=l133 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2900 520 0 1 {name=l134 sig_type=std_logic lab=vssa}
-T {L = 4 um for booster gain} 2840 568 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 520 0 0 {name=MNBON w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short mirror puts its pole near 200 MHz} 2840 568 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 520 0 0 {name=MNBON w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 490 0 1 {name=l135 sig_type=std_logic lab=bon}
 C {lab_pin.sym} 3100 520 0 0 {name=l136 sig_type=std_logic lab=bdn}
 C {lab_pin.sym} 3140 550 0 1 {name=l137 sig_type=std_logic lab=vssa}
@@ -241,12 +241,12 @@ C {lab_pin.sym} 2660 1530 0 1 {name=l159 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2620 1560 0 0 {name=l160 sig_type=std_logic lab=cmtb}
 C {lab_pin.sym} 2660 1590 0 1 {name=l161 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 2660 1560 0 1 {name=l162 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1820 0 0 {name=MNSBP w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1820 0 0 {name=MNSBP w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1790 0 1 {name=l163 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 2380 1820 0 0 {name=l164 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 2420 1850 0 1 {name=l165 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2420 1820 0 1 {name=l166 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1820 0 0 {name=MNTBP w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1820 0 0 {name=MNTBP w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 1790 0 1 {name=l167 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 2620 1820 0 0 {name=l168 sig_type=std_logic lab=cmt}
 C {lab_pin.sym} 2660 1850 0 1 {name=l169 sig_type=std_logic lab=cm}
@@ -271,17 +271,18 @@ C {lab_pin.sym} 3140 1530 0 1 {name=l183 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3100 1560 0 0 {name=l184 sig_type=std_logic lab=cmtb}
 C {lab_pin.sym} 3140 1590 0 1 {name=l185 sig_type=std_logic lab=an}
 C {lab_pin.sym} 3140 1560 0 1 {name=l186 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1820 0 0 {name=MNSBN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1820 0 0 {name=MNSBN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 1790 0 1 {name=l187 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2860 1820 0 0 {name=l188 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 2900 1850 0 1 {name=l189 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2900 1820 0 1 {name=l190 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 1820 0 0 {name=MNTBN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 1820 0 0 {name=MNTBN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 1790 0 1 {name=l191 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 3100 1820 0 0 {name=l192 sig_type=std_logic lab=cmt}
 C {lab_pin.sym} 3140 1850 0 1 {name=l193 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 3140 1820 0 1 {name=l194 sig_type=std_logic lab=vssa}
 T {CMFB switches are minimum length: they load only 40 fF, and short devices leak least when hot} 2400 1500 0 0 0.2 0.2 {}
+T {The NMOS switches on the sink side are minimum width, because their charge lands on the floating gate node: 1 um switches shifted the output common mode by 28 mV at tt} 2400 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPPDIB w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l195 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1040 0 0 {name=l196 sig_type=std_logic lab=pdb}
@@ -315,3 +316,11 @@ C {lab_pin.sym} 1180 1040 0 0 {name=l216 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 1070 0 1 {name=l217 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 1040 0 1 {name=l218 sig_type=std_logic lab=vssa}
 T {Every NMOS gate is pulled to vssa in power down, and the pulldowns are short to leak least} 0 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3360 520 0 0 {name=CBP model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 3360 490 0 0 {name=l219 sig_type=std_logic lab=bop}
+C {lab_pin.sym} 3360 550 0 0 {name=l220 sig_type=std_logic lab=vssa}
+T {26 fF holds the booster unity gain near 50 MHz, above the main loop and below the folding pole} 3320 568 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 520 0 0 {name=CBN model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 490 0 0 {name=l221 sig_type=std_logic lab=bon}
+C {lab_pin.sym} 3600 550 0 0 {name=l222 sig_type=std_logic lab=vssa}
+T {matched to CBP} 3560 568 0 0 0.2 0.2 {}
