@@ -26,10 +26,10 @@ xdriver_strobe vdda vssa strobe strobe_e strobe_eb strobe_l strobe_lb clock_driv
 * Bias
 xbias vdda vssa pd_e pd_eb vcmi vcmo ib1 ib2 ready bias
 
-* First integrator, its OTA outputs joined to its Ci1 plates here
+* First integrator, its OTA outputs joined to its Ci1 plates and its booster outputs to their cascode gates here
 xint1 vdda vssa pd_e pd_eb vcmi vcmo ib1 inp inn refp refn o1p o1n c1p c1n
 + sin_l sin_lb sinx_l sinx_lb sref1_l sref1_lb srefx1_l srefx1_lb stop1_e stop1_eb
-+ tr1_e tr1_eb tr1_l tr1_lb rst1_e rst1_eb cms_e cms_eb cmt_e cmt_eb integrator1
++ tr1_e tr1_eb tr1_l tr1_lb rst1_e rst1_eb cms_e cms_eb cmt_e cmt_eb boostp boostn boostp boostn integrator1
 rjoinp o1p c1p 20
 rjoinn o1n c1n 20
 
