@@ -17,6 +17,7 @@ TOP = ROOT / "spice" / "snipe_tally_analog.spice"
 
 CLOCK = 62.5e-9
 FIRST_EDGE = 31.25e-9
+SUPPLY_RAMP = 0.4e-6
 RELEASE = 0.5e-6
 START = RELEASE + 12e-6
 VR = 0.4
@@ -36,7 +37,7 @@ LINES = ["sin", "sinx", "stop1", "tr1", "sref1", "srefx1", "rst1", "smp2", "stop
 CODE_BITS = 13
 
 # Summing nodes of the two OTAs, as labelled in the integrator schematics
-SUMMING = {"ota1": ("xadc.xint1.sump", "xadc.xint1.sumn"), "ota2": ("xadc.xint2.sump", "xadc.xint2.sumn")}
+SUMMING = {"ota1": ("xadc.xint1.sump", "xadc.xint1.sumn"), "ota2": ("xadc.xint2.sp", "xadc.xint2.sn")}
 CM_PERIODS = (0, 1, 72)
 CM_LIMIT = 0.05
 
@@ -80,8 +81,8 @@ def write_deck(folder, vin_vr, vdd, vddd):
 .param supply = {vdd}
 .param logic_supply = {vddd}
 
-* Supplies
-vanalog vdda 0 {{supply}}
+* Supplies, ramped up in pd because the operating point at full supply fails at ss and -40 C
+vanalog vdda 0 pwl(0 0 {SUPPLY_RAMP} {{supply}})
 
 * Input and reference through their source impedances
 vinp inp_source 0 {{{INPUT_COMMON_MODE} + vin_diff / 2}}
@@ -95,7 +96,7 @@ rrefn refn_source refn 1k
 
 * Clock, power-down and start from the logic supply
 vclock clk 0 pulse(0 {{logic_supply}} 30.75n 1n 1n 30.25n 62.5n)
-vpd pd_source 0 pwl(0 {{logic_supply}} {RELEASE} {{logic_supply}} {RELEASE + 1e-9} 0)
+vpd pd_source 0 pwl(0 0 {SUPPLY_RAMP} {{logic_supply}} {RELEASE} {{logic_supply}} {RELEASE + 1e-9} 0)
 vstart start_source 0 pwl(0 0 {START} 0 {START + 1e-9} {{logic_supply}})
 rpd pd_source pd 1k
 rstart start_source start 1k
@@ -141,7 +142,8 @@ def simulate(folder):
     text = (folder / "ngspice.log").read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed with exit code {result.returncode}; see ngspice.log")
-    for stopped in ("Timestep too small", "simulation interrupted", "simulation(s) aborted"):
+    for stopped in ("Timestep too small", "simulation interrupted", "simulation(s) aborted",
+                    "d_cosim failed to load"):
         if stopped.lower() in text.lower():
             raise MeasureError(f"ngspice reports '{stopped}'; see ngspice.log")
     if not (folder / "convert.txt").exists():

@@ -21,7 +21,9 @@ def run(folder):
         raise RuntimeError("iverilog failed")
     print("logic: running the reset test", flush=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
-    print(result.stdout, end="")
+    for line in result.stdout.splitlines():
+        if " = " not in line:
+            print(line)
     if result.returncode != 0:
         print(result.stderr, file=sys.stderr)
         raise RuntimeError(f"vvp exited with {result.returncode}")
@@ -39,7 +41,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         text = run(folder)
-        failures = count(text, "failures")
+        failures = count(text, "reset_failures")
         unknown = count(text, "unknown_outputs")
     except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic: {error}", file=sys.stderr)

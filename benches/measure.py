@@ -183,6 +183,156 @@ def combine_noise(phase_variances, weights):
     return math.sqrt(per_period * sum(weight * weight for weight in weights))
 
 
+HALF_PERIODS = 73
+RAW_STEPS = 5402
+
+
+def incremental_weights():
+    """Weight of each period's first-integrator transfer in the estimate of vin, both halves.
+
+    The first integrator holds alpha1 times the sum of (+-vin + e_j - a_j VR) over j <= k,
+    and the second sums those states, so A_h VR = sum of (73 - k)(+-vin + e_k) less a bounded
+    residue. N = (A_0 - A_1) + ... counts steps of VR/5402, so an input-referred error e at
+    period k moves the estimate by (73 - k) e / 5402 in either half. A dc input gets a total
+    weight of exactly 1. The errors of different transfers are independent and add in power.
+    """
+    half = [(HALF_PERIODS - k) / RAW_STEPS for k in range(HALF_PERIODS)]
+    return half + half
+
+
+def integrate_density(frequency, density):
+    """Integral of a power density (V^2/Hz) over frequency, taking each segment as a power law."""
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise MeasureError("a noise density needs at least two points, as many as its frequencies")
+    total = 0.0
+    for index in range(1, len(frequency)):
+        low, high = frequency[index - 1], frequency[index]
+        first, second = density[index - 1], density[index]
+        if any(math.isnan(value) or value < 0 for value in (first, second)):
+            raise MeasureError(f"the noise density at {high:g} Hz is negative or not a number")
+        if not 0 < low < high:
+            raise MeasureError(f"frequencies must rise from above zero, not {low:g} then {high:g} Hz")
+        if first == 0 or second == 0:
+            total += (first + second) / 2 * (high - low)
+            continue
+        ratio = high / low
+        slope = math.log(second / first) / math.log(ratio)
+        if abs(slope + 1) < 1e-9:
+            total += first * low * math.log(ratio)
+        else:
+            total += first * low / (slope + 1) * (ratio ** (slope + 1) - 1)
+    return total
+
+
+def density_tail(frequency, density):
+    """Integral above the last frequency, continuing the last segment's power law."""
+    if len(frequency) < 2 or len(density) != len(frequency):
+        raise MeasureError("a noise tail needs the last two points of a density")
+    low, high = frequency[-2], frequency[-1]
+    first, second = density[-2], density[-1]
+    if second == 0:
+        return 0.0
+    if first <= 0 or not 0 < low < high:
+        raise MeasureError("the noise density has no power law at its end")
+    slope = math.log(second / first) / math.log(high / low)
+    if slope >= -1:
+        raise MeasureError(f"the noise density falls as f^{slope:.2f} at its end, too slowly to converge")
+    return second * high / -(slope + 1)
+
+
+# ngspice raw files
+
+def read_raw(path):
+    """Vectors of an ascii ngspice raw file with one real plot, as (name, values) pairs in file order."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    header = {}
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key in ("Flags", "No. Variables", "No. Points"):
+            header[key] = value.strip()
+        if line.startswith("Variables:"):
+            start = number + 1
+            break
+    else:
+        raise MeasureError(f"{path} has no variables")
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path} is not a real plot")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} does not give its size") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.strip().split("\t")
+        if len(fields) != 3:
+            raise MeasureError(f"{path}: garbled variable line '{line.strip()}'")
+        name = fields[1]
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    try:
+        values_at = lines.index("Values:", start + count)
+    except ValueError:
+        raise MeasureError(f"{path} has no values") from None
+    words = " ".join(lines[values_at + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path} holds {len(words)} numbers, not {points} points of {count} vectors")
+    columns = [[] for _ in names]
+    try:
+        for point in range(points):
+            row = words[point * (count + 1):(point + 1) * (count + 1)]
+            if int(row[0]) != point:
+                raise MeasureError(f"{path}: point {row[0]} out of order")
+            for index, word in enumerate(row[1:]):
+                columns[index].append(float(word))
+    except ValueError:
+        raise MeasureError(f"{path}: not a number among the values") from None
+    return list(zip(names, columns))
+
+
+def raw_vector(vectors, name):
+    for key, values in vectors:
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no vector {name}")
+
+
+FLICKER = ("flicker", "1/f", "1overf")
+
+
+def white_density(spectra):
+    """Output power density less every flicker contribution, from a noise1 plot with its device terms."""
+    total = raw_vector(spectra, "onoise_spectrum")
+    flicker = [values for name, values in spectra
+               if name.lower().startswith("onoise_") and any(mark in name.lower() for mark in FLICKER)]
+    white = []
+    for index, value in enumerate(total):
+        if math.isnan(value) or math.isinf(value):
+            raise MeasureError("the output noise density is not a number")
+        power = value * value
+        rest = power - sum(values[index] ** 2 for values in flicker)
+        # Rounding leaves a small negative rest where flicker dominates
+        if rest < -1e-6 * power:
+            raise MeasureError("the flicker terms exceed the total noise")
+        white.append(max(rest, 0.0))
+    return white
+
+
+def check_noisy(spectra, marks, where):
+    """Each kind of device named by a mark must add noise, or the simulator dropped its noise."""
+    for mark in marks:
+        terms = [values for name, values in spectra if name.lower().startswith("onoise_") and mark in name.lower()]
+        if not terms:
+            raise MeasureError(f"{where}: no noise term of '{mark}'")
+        powers = [value * value for values in terms for value in values]
+        if any(math.isnan(power) for power in powers) or not any(power > 0 for power in powers):
+            raise MeasureError(f"{where}: the '{mark}' terms make no noise")
+
+
 def figure(name, value):
     if value is None or math.isnan(value) or math.isinf(value):
         raise MeasureError(f"{name} is not a number")

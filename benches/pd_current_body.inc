@@ -1,13 +1,13 @@
 * Power-down current of the analog top, sequencer held in reset
 
-* Supplies
-vanalog vdda 0 {vdd}
-vlogic vddd 0 {vddd - logic_drop}
+* Supplies, ramped up over 1 us because the operating point at full supply fails at ss and -40 C
+vanalog vdda 0 pwl(0 0 1u {vdd})
+vlogic vddd 0 pwl(0 0 1u {vddd - logic_drop})
 
 * Clock running, pd high, start low, input and reference at their levels
-vclock clk_source 0 pulse(0 {vddd - logic_drop} 30.75n 1n 1n 30.25n 62.5n)
+vclock clk_source 0 pulse(0 {vddd - logic_drop} 1030.75n 1n 1n 30.25n 62.5n)
 rclock clk_source clk 1k
-vpd pd_source 0 {vddd - logic_drop}
+vpd pd_source 0 pwl(0 0 1u {vddd - logic_drop})
 rpd pd_source pd 1k
 vstart start 0 0
 vinp inp_source 0 0.6

@@ -131,7 +131,7 @@ module sequencer_reset_tb;
     #1 check_idle("pd high");
     #(CLOCK * 3) pd = 1'b0;
 
-    $display("failures = %0d", failures);
+    $display("reset_failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -1,0 +1,126 @@
+"""Conversion bench guard tests"""
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import convert  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+
+
+def bit_of(bits, half, period):
+    return bits(half, period) if 0 <= period < convert.HALF_PERIODS else -1
+
+
+def record(a_bits, b_bits, done_shift=0.0, code=0, ready_at=0.8e-6, strobe_count=None):
+    """A synthetic record of one conversion, four samples a slot."""
+    step = convert.CLOCK / 4
+    done = convert.done_due() + done_shift
+    stop = convert.done_due() + convert.SETTLE_AFTER_DONE
+    strobes = [convert.slot_start(half, period, 4) for half in range(2) for period in range(convert.HALF_PERIODS)]
+    strobes.append(convert.slot_start(1, convert.HALF_PERIODS, 1))
+    if strobe_count is not None:
+        strobes = strobes[:strobe_count]
+    names = ["time", "v(done)", "v(ready)", *(f"v(code{index})" for index in range(convert.CODE_BITS)),
+             "v(a)", "v(b)", "v(strobe)", "i(vanalog)", "v(xadc.vcmi)",
+             *(f"v({node})" for pair in convert.SUMMING.values() for node in pair)]
+    table = {name: [] for name in names}
+    moment = 0.0
+    while moment <= stop:
+        half, period = locate(moment)
+        a_value = bit_of(a_bits, half, period) if half is not None else -1
+        b_value = bit_of(b_bits, half, period) if half is not None else -1
+        if moment >= convert.slot_start(1, convert.HALF_PERIODS, 1):
+            b_value = -1
+        row = {
+            "time": moment,
+            "v(done)": VDD if moment >= done else 0.0,
+            "v(ready)": VDD if moment >= ready_at else 0.0,
+            "v(a)": VDD if a_value > 0 else 0.0,
+            "v(b)": VDD if b_value > 0 else 0.0,
+            "v(strobe)": VDD if any(start <= moment < start + convert.CLOCK for start in strobes) else 0.0,
+            "i(vanalog)": -100e-6,
+            "v(xadc.vcmi)": 0.4,
+        }
+        for index in range(convert.CODE_BITS):
+            row[f"v(code{index})"] = VDD if moment >= done and (code >> index) & 1 else 0.0
+        for pair in convert.SUMMING.values():
+            for node in pair:
+                row[f"v({node})"] = 0.41
+        for name in names:
+            table[name].append(row[name])
+        moment += step
+    return table
+
+
+def locate(moment):
+    """Half and period whose comparator decision holds at moment, from the strobe slot onwards."""
+    for half in range(2):
+        for period in range(convert.HALF_PERIODS):
+            if convert.slot_start(half, period, 4) <= moment < convert.slot_start(half, period + 1, 4):
+                return half, period
+    return None, None
+
+
+def alternating(half, period):
+    return 1 if period % 2 == 0 else -1
+
+
+def stuck_high_in_second_half(half, period):
+    return 1 if half == 1 else alternating(half, period)
+
+
+class ConvertGuardTests(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        print("convert guards: building synthetic records", flush=True)
+        cls.good = record(alternating, alternating)
+
+    def test_alternating_streams_give_code_zero(self):
+        figures = convert.evaluate(self.good, 0.0, VDD, VDD)
+        self.assertEqual(figures["code"], 0)
+        self.assertEqual(figures["err_lsb"], 0)
+        self.assertAlmostEqual(figures["idd_ua"], 100.0, places=3)
+        self.assertAlmostEqual(figures["ota1_cm_mv"], 10.0, places=3)
+
+    def test_error_against_a_nonzero_input(self):
+        figures = convert.evaluate(self.good, 0.5, VDD, VDD)
+        self.assertEqual(figures["err_lsb"], 1024)
+
+    def test_stuck_a_stream_is_refused(self):
+        with self.assertRaises(MeasureError):
+            convert.evaluate(record(stuck_high_in_second_half, alternating), 0.0, VDD, VDD)
+
+    def test_stuck_b_stream_is_refused(self):
+        with self.assertRaises(MeasureError):
+            convert.evaluate(record(alternating, stuck_high_in_second_half), 0.0, VDD, VDD)
+
+    def test_late_done_is_refused(self):
+        with self.assertRaises(MeasureError):
+            convert.evaluate(record(alternating, alternating, done_shift=convert.CLOCK), 0.0, VDD, VDD)
+
+    def test_code_register_that_disagrees_is_refused(self):
+        with self.assertRaises(MeasureError):
+            convert.evaluate(record(alternating, alternating, code=3), 0.0, VDD, VDD)
+
+    def test_missing_strobe_is_refused(self):
+        with self.assertRaises(MeasureError):
+            convert.evaluate(record(alternating, alternating, strobe_count=148), 0.0, VDD, VDD)
+
+    def test_late_ready_is_refused(self):
+        with self.assertRaises(MeasureError):
+            convert.evaluate(record(alternating, alternating, ready_at=5e-6), 0.0, VDD, VDD)
+
+    def test_missing_column_is_refused(self):
+        table = dict(self.good)
+        del table["v(b)"]
+        with self.assertRaises(MeasureError):
+            convert.evaluate(table, 0.0, VDD, VDD)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
