@@ -93,12 +93,17 @@ def settle(arguments):
         final = measure.final_value(moments, values, arguments.final_after)
         band = arguments.abs if arguments.abs is not None else arguments.rel * abs(final)
 
-        # Refuse a core that never started: it is settled from the first instant
+        # Judge a core that never started as unsettled for the whole record, because it sits at
+        # its dead value from the first instant
         if forced is not None:
             forced_time = forced[list(forced)[0]]
             forced_final = measure.final_value(forced_time, measure.column(forced, name), arguments.final_after)
             if abs(final - forced_final) > 0.1 * abs(forced_final):
-                raise MeasureError(f"{name} settles at {final:.4g}, more than 10% from {forced_final:.4g} with the core forced on")
+                seconds = moments[-1] - start
+                print(f"{name}: ends at {final:.4g}, more than 10% from {forced_final:.4g} with the core forced on, "
+                      f"so it never settled within the {seconds * 1e6:.3f} us recorded")
+                worst = max(worst, seconds)
+                continue
 
         try:
             seconds = measure.settle_time(moments, values, start, final, band)

@@ -79,12 +79,15 @@ if ( ready_pd_max < 0 | ready_pd_max > 0.1 * supply )
   echo "wake_pd: ready is not low in power down"
   quit 1
 end
+let ready_ok = 1
 if ( ready_rise < release_time | ready_final < 0.9 * supply )
-  echo "wake_pd: ready did not rise after the release"
-  quit 1
+  let ready_ok = 0
+else
+  let ready_us = (ready_rise - release_time) * 1e6
+  echo "ready_us = $&ready_us"
 end
-let ready_us = (ready_rise - release_time) * 1e6
-echo "ready_us = $&ready_us"
+set ready_state = "$&ready_ok"
+set first_vcmi = "$&vcmi_final"
 
 * Run again with the core forced on, for the reference values
 alterparam force=5u
@@ -99,6 +102,17 @@ let last = length(time) - 1
 let forced_vcmi = vcmi[last]
 let forced_ib1 = ib1[last]
 echo "forced run ends at vcmi $&forced_vcmi V, ib1 $&forced_ib1 uA"
+
+* Leave a core that never started to the settling figure, which fails it; else ready must have risen
+let core_dead = abs($first_vcmi - forced_vcmi) > 0.1 * forced_vcmi
+if core_dead
+  echo "wake_pd: the core never started, so the bias is judged unsettled"
+else
+  if $ready_state = 0
+    echo "wake_pd: ready did not rise after the release"
+    quit 1
+  end
+end
 .endc
 
 .end

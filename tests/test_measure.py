@@ -105,8 +105,18 @@ class SettlePostTests(unittest.TestCase):
             arguments = settle_post.parse_arguments(
                 ["--data", str(dead), "--start", "5e-6", "--final-after", "35e-6", "--rel", "0.02",
                  "--name", "settle_us", "--forced", str(forced)])
-            with self.assertRaises(MeasureError):
-                settle_post.settle(arguments)
+            seconds = settle_post.settle(arguments)
+        self.assertAlmostEqual(seconds, time[-1] - 5e-6, delta=1e-12)
+
+    def test_started_core_matches_forced_run(self):
+        time, values = exponential(1e-6, 0.55, 0.0, 5e-6, 40e-6, 5e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            data = write_table(folder, "wake.txt", {"time": time, "vcmo": values})
+            forced = write_table(folder, "forced.txt", {"time": time, "vcmo": [0.56] * len(time)})
+            seconds = settle_post.settle(settle_post.parse_arguments(
+                ["--data", str(data), "--start", "5e-6", "--final-after", "35e-6", "--rel", "0.02",
+                 "--name", "settle_us", "--forced", str(forced)]))
+        self.assertAlmostEqual(seconds, 1e-6 * math.log(50), delta=0.02e-6)
 
     def test_missing_data_fails(self):
         status = settle_post.main(["--data", "/nonexistent/wake.txt", "--start", "0", "--final-after", "1e-6",
