@@ -1,4 +1,5 @@
 // Sequencer wrapper for d_cosim
+`timescale 1ns / 1ps
 
 // Keep one input and one output vector because vlnggen reorders separate ports.
 module sequencer_cosim (
