@@ -71,7 +71,7 @@ def write_deck(folder, vin_vr, vdd, vddd):
     code_outputs = " ".join(f"dout{len(LINES) + index}" for index in range(CODE_BITS + 1))
     code_nodes = " ".join(f"code{index}" for index in range(CODE_BITS)) + " done"
     saved = ["v(done)", "v(ready)", *(f"v(code{index})" for index in range(CODE_BITS)), "v(a)", "v(b)", "v(strobe)",
-             "i(vanalog)", "v(xadc.vcmi)", *(f"v({node})" for pair in SUMMING.values() for node in pair)]
+             "i(vanalog)", "v(xadc.vcmi)", "v(xadc.o1p)", "v(xadc.o1n)", "v(xadc.o2p)", "v(xadc.o2n)", *(f"v({node})" for pair in SUMMING.values() for node in pair)]
     deck = f"""* snipe-tally conversion at vin = {vin_vr} VR
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -237,6 +237,7 @@ def evaluate(table, vin_vr, vdd, vddd):
     check_strobes(table, vddd)
     a_bits, b_bits, residue = read_streams(table, vdd)
     count, decoded = measure.decode(a_bits, b_bits, residue)
+    print(f"convert: a sums {[sum(bits) for bits in a_bits]}, b sums {[sum(bits[1:]) for bits in b_bits]}, residue {residue}")
     print(f"convert: raw count {count}, decoded code {decoded}, code register {code}")
     if decoded != code:
         raise MeasureError(f"the code register holds {code} but the registered bits decode to {decoded}")

@@ -26,9 +26,31 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is extracted yet), simulated with ngspice by the run named in its row. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+Every figure is from the transistor schematic, simulated with ngspice. "signoff sim" names a run of `signoff sim signoff/snipe_tally.toml BENCH --corner CORNER`, and "spec run" names a run of `signoff run signoff/snipe_tally.toml --only spec` with the conversion left out. No layout is extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 3 LSB | CONVERT_SLOW | CONVERT_FAST | signoff sim convert |
+| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | CONVERT_MM | | | signoff sim convert |
+| Active analog current (active_current) | 220 uA at tt | 85.3 uA | | | signoff sim convert |
+| ota1 DC gain (ota1_dc_gain) | at least 60 dB | 75.8 dB | 77.1 dB | 68.1 dB | spec run |
+| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 82.9° | 85.5° | 79.8° | spec run |
+| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 68.8° | 70.1° | 67.1° | spec run |
+| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.19 us | 3.19 us | spec run |
+| ota2 loop phase margin (ota2_phase_margin) | at least 55° | 87.3° | 87.0° | 87.4° | spec run |
+| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 2.93 us | 3.64 us | 2.71 us | spec run |
+| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | spec run |
+| Power-down current (power_down_current) | at most 2 uA | 0.016 uA | 0.0012 uA | 0.65 uA | spec run |
+| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.67 uA | spec run |
+| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.30 | 0.25 | 0.40 | spec run |
+| Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.74 ns | 1.41 ns | 0.49 ns | spec run |
+| Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | spec run |
+| Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | spec run |
+| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | spec run |
+| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | flow bench, run alone |
+| Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | flow bench, run alone |
+
+The model rows and the sequencer's bench around the model are listed in `signoff/pending` until they are built, and CI prints them.
 
 ## Ports
 
