@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer reset test in Icarus"""
+"""Sequencer reset test and model testbench in Icarus"""
 
 import os
 import re
@@ -8,48 +8,54 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "benches" / "logic" / "sequencer_reset_tb.sv"]
+SEQUENCER = ROOT / "rtl" / "sequencer.sv"
+BENCHES = {
+    "reset test": ([SEQUENCER, ROOT / "benches" / "logic" / "sequencer_reset_tb.sv"], ["reset_failures", "unknown_outputs"]),
+    "model testbench": ([SEQUENCER, ROOT / "model" / "snipe_tally_model.sv", ROOT / "benches" / "logic" / "sequencer_model_tb.sv"],
+                        ["failures"]),
+}
 
 
-def run(folder):
-    binary = folder / "sequencer_reset_tb.vvp"
-    print("logic: compiling the reset test with Icarus", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)],
+def run(folder, label, sources):
+    binary = folder / (Path(sources[-1]).stem + ".vvp")
+    print(f"logic: compiling the {label} with Icarus", flush=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         print(compiled.stdout + compiled.stderr, file=sys.stderr)
-        raise RuntimeError("iverilog failed")
-    print("logic: running the reset test", flush=True)
+        raise RuntimeError(f"iverilog failed on the {label}")
+    print(f"logic: running the {label}", flush=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
     for line in result.stdout.splitlines():
         if " = " not in line:
             print(line)
     if result.returncode != 0:
         print(result.stderr, file=sys.stderr)
-        raise RuntimeError(f"vvp exited with {result.returncode}")
+        raise RuntimeError(f"vvp exited with {result.returncode} on the {label}")
     return result.stdout
 
 
-def count(text, name):
+def count(text, name, label):
     found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
-        raise RuntimeError(f"the reset test printed {len(found)} lines for {name}, not one")
+        raise RuntimeError(f"the {label} printed {len(found)} lines for {name}, not one")
     return int(found[0])
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures = {}
     try:
-        text = run(folder)
-        failures = count(text, "reset_failures")
-        unknown = count(text, "unknown_outputs")
+        for label, (sources, names) in BENCHES.items():
+            text = run(folder, label, sources)
+            for name in names:
+                figures[name] = count(text, name, label)
     except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    # The reset test's own checks; the row logic_bench belongs to the bench around the model
-    print(f"reset_failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 
