@@ -30,8 +30,8 @@ Every figure is from the transistor schematic, simulated with ngspice. "signoff 
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 3 LSB | CONVERT_SLOW | CONVERT_FAST | signoff sim convert |
-| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | CONVERT_MM | | | signoff sim convert |
+| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 3 LSB | no code at −0.75 VR ('timestep too small'), 0, 7 LSB | 4, 0, 4 LSB, refused by the 50 mV common-mode guard (ota2 at +80 mV) | signoff sim convert |
+| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | signoff sim convert |
 | Active analog current (active_current) | 220 uA at tt | 85.3 uA | | | signoff sim convert |
 | ota1 DC gain (ota1_dc_gain) | at least 60 dB | 75.8 dB | 77.1 dB | 68.1 dB | spec run |
 | ota1 loop phase margin (ota1_phase_margin) | at least 55° | 82.9° | 85.5° | 79.8° | spec run |
