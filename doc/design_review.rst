@@ -16,7 +16,7 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - A reset that shorts each Ci across itself ties the OTA inputs to vcmo instead of vcmi, so the PMOS input pair loses 0.14 V of tail headroom for a whole half at the slow corner.
      - likely breaks codes_corners
      - The reset ties both summing nodes to vcmi and shorts the two outputs together. In phi2 and phi4 the bottom plates of each pair are shorted.
-     - convert prints each OTA's input common mode at phi2 of periods 0, 1 and 72 of both halves and fails beyond 50 mV from vcmi
+     - convert prints each OTA's input common mode at phi2 of periods 0, 1 and 72 of both halves and fails beyond 50 mV from vcmi. At the fast corner it refuses the run, because ota2's input common mode sits 80 mV above vcmi, so the case is still open
    * - 2
      - Flipping each Ci2 in place at the half boundary reverses its 0.2 V of common mode and lifts the OTA2 inputs to about 0.8 V.
      - breaks codes_typical
@@ -51,7 +51,7 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - The INL budget rested on 70 dB. At 62 dB the behavioural INL is 0.88 LSB.
      - eats the margin of model_inl
      - ota1 is budgeted at 66 dB or more at the worst corner.
-     - ota1_loop; the model row is not built yet and is pending
+     - ota1_loop (68.1 dB at the fast corner) and the model bench, which gives 0.50, 0.50 and 0.54 LSB of INL at the typical, slow and fast corners
    * - 9
      - A conversion run must cover the wake-up too, which costs simulation time.
      - eats the CI time aim
@@ -61,7 +61,7 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - After the supplies ramp with pd low, the sequencer registers hold arbitrary values and done can be high with a meaningless code.
      - breaks the known wake-up state
      - The bias drives ready, and the sequencer is reset while pd is high or ready is low.
-     - wake_ramp prints when ready rose; convert fails when ready never rose. The logic bench that starts from random register states is not built yet and is pending
+     - wake_ramp prints when ready rose and the vdda at which it rose; convert fails when ready never rose; the reset test in ``benches/logic/sequencer_reset_tb.sv`` starts with every register unknown and ready low and requires the idle state with done low. It starts from unknown states in Icarus, not from random values
    * - 11
      - Each gain-boost loop of ota1 is a feedback amplifier of its own, which an outer loop margin can hide.
      - hides an unstable amplifier
@@ -71,12 +71,12 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - A vddd 0.24 V below vdda leaves the first driver PMOS of every high phase line with 0.24 V of gate drive in power-down.
      - breaks power_down_current for an allowed supply
      - vdda and vddd come from one source and stay within 50 mV. The port table says so.
-     - pd_current with vddd 50 mV below vdda at the fast corner; not built yet and pending
+     - the project's row power_down_current_split_supply, pd_current_split at the fast corner
    * - 13
      - A start pulse given with the pd release arrives while ready is still low and is lost.
      - breaks every code row when convert starts with the release
      - A start during the wait is held, one during the reset is ignored, and convert starts 12 us after the release.
-     - convert's done guard; the logic bench is not built yet and is pending
+     - convert's done guard; the reset test holds start high through the reset, gives a start early in the wait and one during a conversion
    * - 14
      - A run of 85 us ends before done.
      - breaks every code row
@@ -86,7 +86,7 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - ready drove the asynchronous reset directly, so a release near a clock edge leaves part of the sequencer in reset for one more edge.
      - breaks the known wake-up state
      - One reset, asserted by pd or a low ready and released through two flip-flops.
-     - ``rtl/sequencer.sv``; the logic bench and the flow's recovery and removal checks are not built yet and are pending
+     - the reset test releases ready at four offsets within a clock period and drops it for 1 ns during a conversion; the flow bench times recovery and removal at both corners
    * - 16
      - ready's supply trip tracked the thresholds and moved to 1.10 V at ss and -40 C.
      - breaks wake_from_supply_ramp at the slow corner
@@ -101,4 +101,4 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - A proxy converter of 391 MOSFETs took 27 minutes a run, and its StrongARM stopped with a too small time step at ff and 105 C.
      - eats the CI time aim, and a corner row cannot run
      - The analog top is held near 300 MOSFETs with short phase-line drivers, and the comparator runs alone at ff and 105 C first.
-     - comparator_decide at every corner; the CI log's timing of convert
+     - comparator_decide at every corner. The converter at the slow corner still stops with 'timestep too small' at -0.75 VR, so the case is open for convert
