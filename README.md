@@ -72,7 +72,7 @@ After pd falls, or after the supplies ramp up with pd low, the bias raises ready
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim, xschem, Verilator, Python 3, GNU make, and `signoff`, the project's sign-off command. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`).
 
-Run one conversion at the typical corner and print its code (vin = +0.5 VR, about 25 minutes on one core):
+Run one conversion at the typical corner and print its code (vin = +0.5 VR, about 30 minutes on one core):
 
     make convert
 
