@@ -26,7 +26,7 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-Every figure is from the transistor schematic, simulated with ngspice. "signoff sim" names a run of `signoff sim signoff/snipe_tally.toml BENCH --corner CORNER`, and "spec run" names a run of `signoff run signoff/snipe_tally.toml --only spec` with the conversion left out. No layout is extracted yet.
+Every analog figure is from the transistor schematic, simulated with ngspice. The model INL comes from the real-number model with parameters from schematic block simulations, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. "signoff sim" names a run of `signoff sim signoff/snipe_tally.toml BENCH --corner CORNER`, and "spec run" names a run of `signoff run signoff/snipe_tally.toml --only spec` with the conversion left out. No layout is extracted yet.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -46,11 +46,13 @@ Every figure is from the transistor schematic, simulated with ngspice. "signoff 
 | Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.74 ns | 1.41 ns | 0.49 ns | spec run |
 | Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | spec run |
 | Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | spec run |
-| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | spec run |
+| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.50 LSB | 0.50 LSB | 0.54 LSB | signoff sim model, model |
+| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | spec run, RTL |
+| Sequencer bench around the model, failed checks (logic_bench) | 0 | 0 | | | logic bench run alone, RTL and model |
 | Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | flow bench, run alone |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | flow bench, run alone |
 
-The model rows and the sequencer's bench around the model are listed in `signoff/pending` until they are built, and CI prints them.
+The agreement of the model with the transistor codes is listed in `signoff/pending` until they are built, and CI prints them.
 
 ## Ports
 
