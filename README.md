@@ -52,7 +52,7 @@ Every analog figure is from the transistor schematic, simulated with ngspice. Th
 | Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | flow bench, run alone |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | flow bench, run alone |
 
-The agreement of the model with the transistor codes is listed in `signoff/pending` until they are built, and CI prints them.
+The agreement of the model with the transistor codes is listed in `signoff/pending` until convert runs the model, and CI prints that list.
 
 ## Ports
 
