@@ -8,7 +8,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import converter  # noqa: E402
+import extract  # noqa: E402
 import measure  # noqa: E402
+from converter import ModelError  # noqa: E402
+from extract import ExtractError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
@@ -256,6 +261,17 @@ def evaluate(table, vin_vr, vdd, vddd):
     }
 
 
+def model_code(folder, vin_vr):
+    """The real-number model's code at the same input, with its parameters from block simulations at the same corner.
+
+    The transistor run has no mismatch, so the model runs without the offset draw that the model bench adds."""
+    parameters, _ = extract.extract(folder / "model_blocks")
+    parameters = dict(parameters, OFFSET1=0.0)
+    code = converter.code(parameters, vin_vr, folder / "model", simulator="icarus")
+    print(f"convert: model code {code}")
+    return code
+
+
 def main():
     try:
         folder = Path(environment("DIR"))
@@ -270,7 +286,8 @@ def main():
         write_deck(folder, vin_vr, vdd, vddd)
         simulate(folder)
         figures = evaluate(measure.read_table(folder / "convert.txt"), vin_vr, vdd, vddd)
-    except MeasureError as error:
+        figures["model_lsb"] = abs(model_code(folder, vin_vr) - figures["code"])
+    except (MeasureError, ModelError, ExtractError, OSError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

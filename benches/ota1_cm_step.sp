@@ -36,7 +36,7 @@ rhigh high_s high 200
 
 * device under test, outputs joined to the Ci1 plates as in the analog top
 x1 vdda vssa low high vcmi vcmo ib inp inn refp refn o1p o1n o1p o1n
-+ low high low high low high low high high low low high low high high low cms cmsb cmt cmtb
++ low high low high low high low high high low high low high high low cms cmsb cmt cmtb
 + bstp bstn bstp bstn integrator1
 cnextp o1p 0 140f
 cnextn o1n 0 140f

@@ -58,7 +58,7 @@ vhigh high 0 {vdd}
 
 * device under test
 x1 vdda vssa vssa high vcmi vcmo ib inp inn refp refn o1p o1n c1p c1n
-+ sin sinb low high low high low high stop stopb tre treb trl trlb rst rstb cms cmsb cmt cmtb
++ sin sinb low high low high low high stop tre treb trl trlb rst rstb cms cmsb cmt cmtb
 + bop bon gcp gcn integrator1
 
 * next stage: integrator2 sampling capacitors and comparator a, reset

@@ -28,7 +28,7 @@ xbias vdda vssa pd_e pd_eb vcmi vcmo ib1 ib2 ready bias
 
 * First integrator, its OTA outputs joined to its Ci1 plates and its booster outputs to their cascode gates here
 xint1 vdda vssa pd_e pd_eb vcmi vcmo ib1 inp inn refp refn o1p o1n c1p c1n
-+ sin_l sin_lb sinx_l sinx_lb sref1_l sref1_lb srefx1_l srefx1_lb stop1_e stop1_eb
++ sin_l sin_lb sinx_l sinx_lb sref1_l sref1_lb srefx1_l srefx1_lb stop1_e
 + tr1_e tr1_eb tr1_l tr1_lb rst1_e rst1_eb cms_e cms_eb cmt_e cmt_eb boostp boostn boostp boostn integrator1
 rjoinp o1p c1p 20
 rjoinn o1n c1n 20
@@ -73,7 +73,6 @@ cwire_sinx_eb sinx_eb vssa 15f
 cwire_sinx_l sinx_l vssa 15f
 cwire_sinx_lb sinx_lb vssa 15f
 cwire_stop1_e stop1_e vssa 15f
-cwire_stop1_eb stop1_eb vssa 15f
 cwire_stop1_l stop1_l vssa 15f
 cwire_stop1_lb stop1_lb vssa 15f
 cwire_tr1_e tr1_e vssa 15f

@@ -29,7 +29,6 @@ C {ipin.sym} -600 0 0 0 {name=p21 lab=srefb}
 C {ipin.sym} -600 40 0 0 {name=p22 lab=srefx}
 C {ipin.sym} -600 80 0 0 {name=p23 lab=srefxb}
 C {ipin.sym} -600 120 0 0 {name=p24 lab=stop}
-C {ipin.sym} -600 160 0 0 {name=p25 lab=stopb}
 C {ipin.sym} -600 200 0 0 {name=p26 lab=tre}
 C {ipin.sym} -600 240 0 0 {name=p27 lab=treb}
 C {ipin.sym} -600 280 0 0 {name=p28 lab=trl}
@@ -65,26 +64,16 @@ C {lab_pin.sym} 960 30 0 0 {name=l45 sig_type=std_logic lab=c1n}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CI1NB model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l46 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1200 30 0 0 {name=l47 sig_type=std_logic lab=c1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNSTOPP w=4u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNSTOPP w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l48 sig_type=std_logic lab=tpp}
 C {lab_pin.sym} -20 520 0 0 {name=l49 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 20 550 0 1 {name=l50 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 20 520 0 1 {name=l51 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 520 0 0 {name=MPSTOPP w=8u l=0.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 490 0 1 {name=l52 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 220 520 0 0 {name=l53 sig_type=std_logic lab=stopb}
-C {lab_pin.sym} 260 550 0 1 {name=l54 sig_type=std_logic lab=tpp}
-C {lab_pin.sym} 260 520 0 1 {name=l55 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 520 0 0 {name=MNSTOPN w=4u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 520 0 0 {name=MNSTOPN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 490 0 1 {name=l56 sig_type=std_logic lab=tpn}
 C {lab_pin.sym} 460 520 0 0 {name=l57 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 500 550 0 1 {name=l58 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 500 520 0 1 {name=l59 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 520 0 0 {name=MPSTOPN w=8u l=0.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 490 0 1 {name=l60 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 700 520 0 0 {name=l61 sig_type=std_logic lab=stopb}
-C {lab_pin.sym} 740 550 0 1 {name=l62 sig_type=std_logic lab=tpn}
-C {lab_pin.sym} 740 520 0 1 {name=l63 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=MNTREP w=4u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l64 sig_type=std_logic lab=tpp}
 C {lab_pin.sym} 940 520 0 0 {name=l65 sig_type=std_logic lab=tre}
@@ -226,7 +215,9 @@ C {lab_pin.sym} 3580 1040 0 0 {name=l173 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 3620 1070 0 1 {name=l174 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 3620 1040 0 1 {name=l175 sig_type=std_logic lab=vdda}
 T {Gates on the input, reference, bottom-plate and output nodes are 6/0.5 with 12/0.5, under 2.5 kOhm from 0.2 to 0.9 V at ss, -40 C, 1.08 V} 0 1500 0 0 0.2 0.2 {}
-T {Gates on the top plates and summing nodes only see vcmi, so they are 4/0.2 with 8/0.2 (under 3 kOhm up to 0.5 V at that corner) to cut their charge injection into the summing nodes} 0 1530 0 0 0.2 0.2 {}
+T {Transfer and reset gates on the top plates and summing nodes only see vcmi, so they are 4/0.2 with 8/0.2 (under 3 kOhm up to 0.5 V at that corner) to cut their charge injection into the summing nodes} 0 1530 0 0 0.2 0.2 {}
+T {The top-plate sampling switches MNSTOPP and MNSTOPN are single NMOS 1/0.13: a PMOS does not conduct at vcmi. Their turn-off sets the sampled charge, and the part of their channel charge that stays on a top plate depends on the impedance behind its bottom plate, which differs between the two sides by the signal.} 0 1560 0 0 0.2 0.2 {}
+T {At 4/0.2 with 8/0.2 that made the input transfer 0.28% smaller than the reference transfer at +0.5 VR (3 LSB); 1/0.13 keeps it under 0.08% and still settles Cs1 in the single reference slot at ss, -40 C, 1.08 V (0.5/0.13 does not).} 0 1590 0 0 0.2 0.2 {}
 C {ota1.sym} 2400 200 0 0 {name=XOTA }
 C {lab_pin.sym} 2280 200 0 0 {name=l176 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2280 220 0 0 {name=l177 sig_type=std_logic lab=vssa}

@@ -85,9 +85,6 @@ T {srefxb} 95 74 0 1 0.2 0.2 {}
 L 4 100 100 120 100 {}
 B 5 117.5 97.5 122.5 102.5 {name=stop dir=in}
 T {stop} 95 94 0 1 0.2 0.2 {}
-L 4 100 120 120 120 {}
-B 5 117.5 117.5 122.5 122.5 {name=stopb dir=in}
-T {stopb} 95 114 0 1 0.2 0.2 {}
 L 4 100 140 120 140 {}
 B 5 117.5 137.5 122.5 142.5 {name=tre dir=in}
 T {tre} 95 134 0 1 0.2 0.2 {}

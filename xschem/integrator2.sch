@@ -247,6 +247,56 @@ C {lab_pin.sym} 810 600 0 0 {name=l62 sig_type=std_logic lab=trlb}
 C {lab_pin.sym} 850 630 0 1 {name=l63 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 850 600 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {moves only the differential charge} 640 642 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MNTCP
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 570 0 1 {name=l192 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 980 600 0 0 {name=l193 sig_type=std_logic lab=trl}
+C {lab_pin.sym} 1020 630 0 1 {name=l194 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1020 600 0 1 {name=l195 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 600 0 0 {name=MPTCP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 570 0 1 {name=l196 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1130 600 0 0 {name=l197 sig_type=std_logic lab=trlb}
+C {lab_pin.sym} 1170 630 0 1 {name=l198 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1170 600 0 1 {name=l199 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MNTCN
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 570 0 1 {name=l200 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1280 600 0 0 {name=l201 sig_type=std_logic lab=trl}
+C {lab_pin.sym} 1320 630 0 1 {name=l202 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1320 600 0 1 {name=l203 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 600 0 0 {name=MPTCN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 570 0 1 {name=l204 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1430 600 0 0 {name=l205 sig_type=std_logic lab=trlb}
+C {lab_pin.sym} 1470 630 0 1 {name=l206 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1470 600 0 1 {name=l207 sig_type=std_logic lab=vdda}
+T {1/0.5 n with 1/0.13 p tie the shorted bottom plates to vcmo in phi2 and phi4. Left floating, the island of bottom plates and summing nodes kept its common mode only through the bottom-plate parasitics,} 980 642 0 0 0.18 0.18 {layer=8}
+T {and the top-plate switches pumped it 80 mV above vcmi at ff. Tied, each Cs2 restores it every transfer; the differential charge is still Cs2 times the sampled difference.} 980 662 0 0 0.18 0.18 {layer=8}
 T {Top-plate and reset switches} -60 890 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNSTP
 l=0.5u

@@ -63,7 +63,7 @@ vhigh high 0 {vdd}
 
 * device under test, with its feedback and booster pins joined as in the top
 x1 vdda vssa vssa high vcmi vcmo ib inp inn refp refn o1p o1n o1p o1n
-+ sin sinb low high sref srefb low high stop stopb tre treb trl trlb rst rstb cms cmsb cmt cmtb
++ sin sinb low high sref srefb low high stop tre treb trl trlb rst rstb cms cmsb cmt cmtb
 + bo1p bo1n bo1p bo1n integrator1
 
 * next stage: the sampling capacitors of integrator2
