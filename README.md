@@ -30,11 +30,12 @@ Every analog figure is from the transistor schematic, simulated with ngspice. Th
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 3 LSB | no code at −0.75 VR ('timestep too small'), 0, 7 LSB | 4, 0, 4 LSB, refused by the 50 mV common-mode guard (ota2 at +80 mV) | signoff sim convert |
+| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | tt: signoff sim convert; slow and fast: whole-converter ngspice runs of the same decks outside signoff |
+| Model code against the transistor code (model_agreement) | at most 1 LSB | 0, 0, 0 LSB | | | signoff sim convert |
 | Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | signoff sim convert |
-| Active analog current (active_current) | 220 uA at tt | 85.3 uA | | | signoff sim convert |
+| Active analog current (active_current) | 220 uA at tt | 85.2 uA | | | signoff sim convert |
 | ota1 DC gain (ota1_dc_gain) | at least 60 dB | 75.8 dB | 77.1 dB | 68.1 dB | spec run |
-| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 82.9° | 85.5° | 79.8° | spec run |
+| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 82.8° | 85.5° | 79.8° | spec run |
 | ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 68.8° | 70.1° | 67.1° | spec run |
 | ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.19 us | 3.19 us | spec run |
 | ota2 loop phase margin (ota2_phase_margin) | at least 55° | 87.3° | 87.0° | 87.4° | spec run |
@@ -52,7 +53,9 @@ Every analog figure is from the transistor schematic, simulated with ngspice. Th
 | Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | flow bench, run alone |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | flow bench, run alone |
 
-The agreement of the model with the transistor codes is listed in `signoff/pending` until convert runs the model, and CI prints that list.
+Every row marked spec run was measured on the circuit before integrator1's top-plate switches became single small NMOS devices and integrator2's shorted bottom plates were tied to vcmo. After that change only ota1_loop, ota1_cm_step, ota2_loop and noise were run again, at tt only (signoff sim), and their tt column shows those runs; every other spec-run figure is from the earlier circuit, and CI's `signoff run` measures them all again.
+
+convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. The slow and fast code errors come from runs of convert's own decks at those corners that were not made through signoff; CI's `signoff run` repeats them.
 
 ## Ports
 
