@@ -32,6 +32,9 @@ TAIL_LIMIT = 0.05
 # differential noise into Cs1 or Ci1.
 ALPHA1 = 0.5
 LINES = ["sin", "sref", "stop", "tre", "trl", "rst", "cms", "cmt"]
+# The top-plate sampling switches are single NMOS devices, so stop has no
+# complement line.
+NO_COMPLEMENT = {"stop"}
 PHASES = [
     ("phi1", {"sin", "stop"}, "cs", 1.0),
     ("phi2", {"tre", "trl"}, "ci", ALPHA1),
@@ -119,8 +122,9 @@ def control():
         lines += ["", f"* {phase}: switch lines, op and noise of v({output})"]
         for line in LINES:
             on = line in high
-            lines += [f"alter v{line} dc = {'$supply' if on else '0'}",
-                      f"alter v{line}b dc = {'0' if on else '$supply'}"]
+            lines.append(f"alter v{line} dc = {'$supply' if on else '0'}")
+            if line not in NO_COMPLEMENT:
+                lines.append(f"alter v{line}b dc = {'0' if on else '$supply'}")
         lines += [
             "set before = $curplot",
             "op",

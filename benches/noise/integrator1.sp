@@ -29,7 +29,6 @@ rrefn refns refn 1k
 vrst rst_s 0 dc 0 pwl(0 {vdd} {treset} {vdd} {treset+1n} 0)
 vrstb rstb_s 0 dc {vdd} pwl(0 0 {treset} 0 {treset+1n} {vdd})
 vstop stop_s 0 dc 0 pwl(0 {vdd} {treset} {vdd} {treset+1n} 0)
-vstopb stopb_s 0 dc {vdd} pwl(0 0 {treset} 0 {treset+1n} {vdd})
 vsin sin_s 0 dc 0 pwl(0 {vdd} {treset+3n} {vdd} {treset+4n} 0)
 vsinb sinb_s 0 dc {vdd} pwl(0 0 {treset+3n} 0 {treset+4n} {vdd})
 vsref sref_s 0 dc 0
@@ -45,7 +44,6 @@ vcmsb cmsb_s 0 dc {vdd} pulse({vdd} 0 {4*slot+4n} 1n 1n {2*slot-5n} {period})
 rrst rst_s rst 200
 rrstb rstb_s rstb 200
 rstop stop_s stop 200
-rstopb stopb_s stopb 200
 rsin sin_s sin 200
 rsinb sinb_s sinb 200
 rsref sref_s sref 200

@@ -26,36 +26,38 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-Every analog figure is from the transistor schematic, simulated with ngspice. The model INL comes from the real-number model with parameters from schematic block simulations, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. "signoff sim" names a run of `signoff sim signoff/snipe_tally.toml BENCH --corner CORNER`, and "spec run" names a run of `signoff run signoff/snipe_tally.toml --only spec` with the conversion left out. No layout is extracted yet.
+Every analog figure is from the transistor schematic, simulated with ngspice; no layout is extracted yet. The model INL comes from the real-number model with parameters from schematic block simulations at the same corner, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Unless the Run column says otherwise, every figure is from one whole run of `.ci/run` (its `signoff run signoff/snipe_tally.toml`) on a clean clone of commit ba64bdd; "signoff sim" names a run of `signoff sim signoff/snipe_tally.toml BENCH --corner tt` made after it.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | tt: signoff sim convert; slow and fast: whole-converter ngspice runs of the same decks outside signoff |
-| Model code against the transistor code (model_agreement) | at most 1 LSB | 0, 0, 0 LSB | | | signoff sim convert |
-| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | signoff sim convert |
-| Active analog current (active_current) | 220 uA at tt | 85.2 uA | | | signoff sim convert |
-| ota1 DC gain (ota1_dc_gain) | at least 60 dB | 75.8 dB | 77.1 dB | 68.1 dB | spec run |
-| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 82.8° | 85.5° | 79.8° | spec run |
-| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 68.8° | 70.1° | 67.1° | spec run |
-| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.19 us | 3.19 us | spec run |
-| ota2 loop phase margin (ota2_phase_margin) | at least 55° | 87.3° | 87.0° | 87.4° | spec run |
-| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 2.93 us | 3.64 us | 2.71 us | spec run |
-| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | spec run |
-| Power-down current (power_down_current) | at most 2 uA | 0.016 uA | 0.0012 uA | 0.65 uA | spec run |
-| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.67 uA | spec run |
-| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.30 | 0.25 | 0.40 | spec run |
-| Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.74 ns | 1.41 ns | 0.49 ns | spec run |
-| Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | spec run |
-| Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | spec run |
-| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.50 LSB | 0.50 LSB | 0.54 LSB | signoff sim model, model |
-| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | spec run, RTL |
-| Sequencer bench around the model, failed checks (logic_bench) | 0 | 0 | | | logic bench run alone, RTL and model |
-| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | flow bench, run alone |
-| Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | flow bench, run alone |
+| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | signoff run, convert |
+| Model code against the transistor code at −0.75 VR, 0, +0.5 VR (model_agreement) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 1 LSB | signoff run, convert |
+| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | signoff run, convert |
+| Active analog current (active_current) | 220 uA at tt | 85.2 uA | 56.5 uA | 129.1 uA | signoff run, convert |
+| ota1 DC gain (ota1_dc_gain) | at least 60 dB | 75.8 dB | 77.1 dB | 68.1 dB | signoff run, ota1_loop |
+| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 82.8° | 85.4° | 79.6° | signoff run, ota1_loop |
+| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 68.8° | 70.1° | 67.1° | signoff run, ota1_loop |
+| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.19 us | 2.69 us | signoff run, ota1_cm_step |
+| ota2 loop phase margin (ota2_phase_margin) | at least 55° | 87.3° | 87.0° | 87.4° | signoff run, ota2_loop |
+| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 2.93 us | 3.64 us | 2.71 us | signoff run, wake_pd |
+| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | signoff run, wake_ramp |
+| Power-down current (power_down_current) | at most 2 uA | 0.016 uA | 0.0012 uA | 0.65 uA | signoff run, pd_current |
+| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.68 uA | signoff run, pd_current_split |
+| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.30 | 0.24 | 0.40 | signoff run, noise; tt again by signoff sim after the bench change below |
+| Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | signoff run, comparator_decide |
+| Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | signoff run, clock_dead |
+| Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | signoff run, clock_dead |
+| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.48 LSB | 0.47 LSB | 0.50 LSB | signoff run, model |
+| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | signoff run, logic, RTL |
+| Sequencer bench around the model, failed checks (logic_bench) | 0 | 0 | | | signoff run, logic, RTL and model |
+| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | signoff run, flow |
+| Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | signoff run, flow |
 
-Every row marked spec run was measured on the circuit before integrator1's top-plate switches became single small NMOS devices and integrator2's shorted bottom plates were tied to vcmo. After that change only ota1_loop, ota1_cm_step, ota2_loop and noise were run again, at tt only (signoff sim), and their tt column shows those runs; every other spec-run figure is from the earlier circuit, and CI's `signoff run` measures them all again.
+After that run, the ota1_loop and noise decks lost a leftover source and resistor that drove the removed complement of the top-plate switch line, a net that no device reads any longer, and noise.py stopped setting that source. ota1_loop and noise were run again at tt through signoff sim and gave the same figures (75.8 dB, 82.8°, 68.8°, 0.300 LSB rms); their slow and fast figures are from the run above.
 
-convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. The slow and fast code errors come from runs of convert's own decks at those corners that were not made through signoff; CI's `signoff run` repeats them.
+For ota1_loop and ota1_cm_step the run notes that the operating point "converged only by ngspice's transient fallback, so a node may float or be unsettled". Their ngspice logs of that run show the operating point found by ngspice's dynamic gmin stepping before the transient, ota1_loop copies the levels that only capacitors hold from its transient into its operating point, prints the input and output common modes and fails when either is more than 20 mV off its target, and ota1_cm_step fails when its output common mode ends more than 20 mV from vcmo.
+
+convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. In that run one convert run took 21 to 26 minutes of wall time at each corner, with eight runs side by side on eight cores.
 
 ## Ports
 
@@ -89,7 +91,7 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with a fixed-seed mismatch run for the code at zero input, and holds each figure to the specification. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `.ci/run` builds everything, runs the tests and the whole sign-off, and prints the pending list.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with a fixed-seed mismatch run for the code at zero input, and holds each figure to the specification. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit ba64bdd ended in SIGNOFF PASS, which covers only what the configuration names: every row of the locked limits, the lock itself and the one planted fault. The parts of the specification that `signoff/pending` lists as not built yet (the drawn and extracted integrator1, the other planted faults, the datasheet and the crossed-corner runs) are not judged by it, so the macro as a whole is not signed off. `.ci/run` builds everything, runs the tests and the whole sign-off, and prints the pending list.
 
 ## Layout of the repository
 
