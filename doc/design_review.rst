@@ -16,7 +16,7 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - A reset that shorts each Ci across itself ties the OTA inputs to vcmo instead of vcmi, so the PMOS input pair loses 0.14 V of tail headroom for a whole half at the slow corner.
      - likely breaks codes_corners
      - The reset ties both summing nodes to vcmi and shorts the two outputs together. In phi2 and phi4 the bottom plates of each pair are shorted.
-     - convert prints each OTA's input common mode at phi2 of periods 0, 1 and 72 of both halves and fails beyond 50 mV from vcmi. With the bottom plates of each pair floating, ota2's input common mode sat 80 mV above vcmi at the fast corner; integrator2 now ties its shorted bottom plates to vcmo in phi2 and phi4, and ota2 stays within 26 mV of vcmi at tt (signoff sim convert) and within 38 mV at slow and fast (whole-converter runs outside signoff)
+     - convert prints each OTA's input common mode at phi2 of periods 0, 1 and 72 of both halves and fails beyond 50 mV from vcmi. With the bottom plates of each pair floating, ota2's input common mode sat 80 mV above vcmi at the fast corner; integrator2 now ties its shorted bottom plates to vcmo in phi2 and phi4, and in the whole `signoff run` of `.ci/run` on a clean clone of commit 27e4b8d, schematic ota2's input common mode stayed from -31 to +5 mV of vcmi at tt, -37 to +5 mV at slow and 0 to +17 mV at fast, and ota1's from -32 to +11 mV at every corner
    * - 2
      - Flipping each Ci2 in place at the half boundary reverses its 0.2 V of common mode and lifts the OTA2 inputs to about 0.8 V.
      - breaks codes_typical
@@ -101,9 +101,9 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - A proxy converter of 391 MOSFETs took 27 minutes a run, and its StrongARM stopped with a too small time step at ff and 105 C.
      - eats the CI time aim, and a corner row cannot run
      - The analog top is held near 300 MOSFETs with short phase-line drivers, and the comparator runs alone at ff and 105 C first.
-     - comparator_decide at every corner, and convert, which fails on 'timestep too small'. The converter once stopped at the slow corner at -0.75 VR; with the present circuit that run ends with code -1536 (ngspice run of convert's deck outside signoff), and the cause of the earlier stop is not known
+     - comparator_decide at every corner, and convert, which fails on 'timestep too small'. The converter once stopped at the slow corner at -0.75 VR; with the present circuit that run ends with code -1536 (the whole `signoff run` of `.ci/run` on a clean clone of commit 27e4b8d, schematic), and the cause of the earlier stop is not known
    * - 19
      - Bottom-plate sampling assumes that the top-plate switch freezes the sampled charge cleanly. A 4/0.2 NMOS with an 8/0.2 PMOS on each top plate injected charge that split between the sides by the impedance behind each bottom plate, so the input transfer fell 0.28% short of the reference transfer at +0.5 VR at tt and came 0.72% over at ss.
      - broke codes_typical (3 LSB at +0.5 VR) and codes_corners (7 LSB at slow)
      - Each top plate samples through a single NMOS 1/0.13, small enough to leave under 0.08% at tt, ss and ff and still settle Cs1 in the one reference slot at ss.
-     - convert at +0.5 VR and -0.75 VR, which read the code error directly; codes_typical 0 LSB at all three inputs at tt (signoff sim convert, schematic)
+     - convert at +0.5 VR and -0.75 VR, which read the code error directly; codes_typical and codes_corners 0 LSB at all three inputs at tt, slow and fast (the whole `signoff run` of `.ci/run` on a clean clone of commit 27e4b8d, schematic)

@@ -9,4 +9,4 @@ What the integrator showed. The convert runs save the integrator outputs, so the
 
 Cause. The top-plate sampling switches (NMOS 4/0.2 with a PMOS 8/0.2) set the sampled charge when they open, and they opened while their own channel charge was still pushing the top plates. The input pins moved by up to 12 mV differentially within a nanosecond of the switch edge. The part of that charge that stays on each top plate depends on the impedance behind its bottom plate, the input transmission gate and the 1 kOhm source, and that impedance differs between the sides by the signal. The injection was therefore signal dependent and not common mode, and it does not cancel between the halves because it is odd in the input. The PMOS never conducts at vcmi (0.4 V) and only added charge through its overlap.
 
-Fix. The top-plate sampling switches are now a single NMOS 1/0.13 on each side. In the same short runs the input charge then differs from the reference charge by -0.074%, -0.045% and +0.017% at tt (0.1, 0.2, 0.3 V), +0.04% to +0.06% at ss and -0.05% at ff at 0.2 V, and both transfers sit within 0.16% of the capacitor ratio. A 0.5/0.13 switch halved the error at tt but left the reference sample 0.2% short at ss, where the switch no longer settles Cs1 in the single reference slot, so 1/0.13 was kept.
+Fix. The top-plate sampling switches are now a single NMOS 1/0.13 on each side. In the same short runs the input charge then differs from the reference charge by -0.074%, -0.045% and +0.017% at tt (0.1, 0.2, 0.3 V), +0.04% to +0.06% at ss and -0.05% at ff at 0.2 V, and both transfers sit within 0.16% of the capacitor ratio. A 0.5/0.13 switch halved the error at tt but left the reference sample 0.2% short at ss, where the switch no longer settles Cs1 in the single reference slot, so 1/0.13 was kept. With this switch the whole `signoff run` of `.ci/run` on a clean clone of commit 27e4b8d, schematic gave codes -1536, 0 and 1024, 0 LSB, at tt, slow and fast, and 0 LSB at 0 in all five mismatch samples.

@@ -26,7 +26,7 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-Every analog figure is from the transistor schematic, simulated with ngspice; no layout is extracted yet. The model INL comes from the real-number model with parameters from schematic block simulations at the same corner, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Unless the Run column says otherwise, every figure is from one whole run of `.ci/run` (its `signoff run signoff/snipe_tally.toml`) on a clean clone of commit ba64bdd; "signoff sim" names a run of `signoff sim signoff/snipe_tally.toml BENCH --corner tt` made after it.
+Every analog figure is from the transistor schematic, simulated with ngspice; no layout is extracted yet. The model INL comes from the real-number model with parameters from schematic block simulations at the same corner, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure is from one whole run of `.ci/run` (its `signoff run signoff/snipe_tally.toml`) on a clean clone of commit 27e4b8d.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every analog figure is from the transistor schematic, simulated with ngspice; no
 | Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | signoff run, wake_ramp |
 | Power-down current (power_down_current) | at most 2 uA | 0.016 uA | 0.0012 uA | 0.65 uA | signoff run, pd_current |
 | Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.68 uA | signoff run, pd_current_split |
-| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.30 | 0.24 | 0.40 | signoff run, noise; tt again by signoff sim after the bench change below |
+| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.30 | 0.24 | 0.40 | signoff run, noise |
 | Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | signoff run, comparator_decide |
 | Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | signoff run, clock_dead |
 | Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | signoff run, clock_dead |
@@ -53,11 +53,9 @@ Every analog figure is from the transistor schematic, simulated with ngspice; no
 | Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | signoff run, flow |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | signoff run, flow |
 
-After that run, the ota1_loop and noise decks lost a leftover source and resistor that drove the removed complement of the top-plate switch line, a net that no device reads any longer, and noise.py stopped setting that source. ota1_loop and noise were run again at tt through signoff sim and gave the same figures (75.8 dB, 82.8°, 68.8°, 0.300 LSB rms); their slow and fast figures are from the run above.
-
 For ota1_loop and ota1_cm_step the run notes that the operating point "converged only by ngspice's transient fallback, so a node may float or be unsettled". Their ngspice logs of that run show the operating point found by ngspice's dynamic gmin stepping before the transient, ota1_loop copies the levels that only capacitors hold from its transient into its operating point, prints the input and output common modes and fails when either is more than 20 mV off its target, and ota1_cm_step fails when its output common mode ends more than 20 mV from vcmo.
 
-convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. In that run one convert run took 21 to 26 minutes of wall time at each corner, with eight runs side by side on eight cores.
+convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. In that run one convert run took 18 to 20 minutes of wall time at each corner, with eight runs side by side on eight cores.
 
 ## Ports
 
@@ -91,7 +89,7 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with a fixed-seed mismatch run for the code at zero input, and holds each figure to the specification. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit ba64bdd ended in SIGNOFF PASS, which covers only what the configuration names: every row of the locked limits, the lock itself and the one planted fault. The parts of the specification that `signoff/pending` lists as not built yet (the drawn and extracted integrator1, the other planted faults, the datasheet and the crossed-corner runs) are not judged by it, so the macro as a whole is not signed off. `.ci/run` builds everything, runs the tests and the whole sign-off, and prints the pending list.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with a fixed-seed mismatch run for the code at zero input, and holds each figure to the specification. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit 27e4b8d ended in SIGNOFF PASS, which covers only what the configuration names: every row of the locked limits, the lock itself and the one planted fault. The parts of the specification that `signoff/pending` lists as not built yet (the drawn and extracted integrator1, the other planted faults, the datasheet and the crossed-corner runs) are not judged by it, so the macro as a whole is not signed off. `.ci/run` builds everything, runs the tests and the whole sign-off, and prints the pending list. The specification aims CI at 30 minutes; the whole `.ci/run` on commit 27e4b8d took 41 minutes on eight cores, most of it in the fourteen convert runs.
 
 ## Layout of the repository
 
