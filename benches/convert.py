@@ -19,6 +19,7 @@ from measure import MeasureError  # noqa: E402
 ROOT = Path.cwd()
 COSIM = ROOT / "build" / "cosim" / "sequencer_cosim.so"
 TOP = ROOT / "spice" / "snipe_tally_analog.spice"
+HOOKUP = ROOT / "benches" / "sequencer_hookup.inc"
 
 CLOCK = 62.5e-9
 FIRST_EDGE = 31.25e-9
@@ -70,11 +71,6 @@ def done_due():
 
 def write_deck(folder, vin_vr, vdd, vddd):
     stop = done_due() + SETTLE_AFTER_DONE
-    # d_cosim maps the first node of a vector to its most significant bit
-    outputs = " ".join(f"dout{index}" for index in reversed(range(len(LINES) + CODE_BITS + 1)))
-    line_outputs = " ".join(f"dout{index}" for index in range(len(LINES)))
-    code_outputs = " ".join(f"dout{len(LINES) + index}" for index in range(CODE_BITS + 1))
-    code_nodes = " ".join(f"code{index}" for index in range(CODE_BITS)) + " done"
     saved = ["v(done)", "v(ready)", *(f"v(code{index})" for index in range(CODE_BITS)), "v(a)", "v(b)", "v(strobe)",
              "i(vanalog)", "v(xadc.vcmi)", "v(xadc.o1p)", "v(xadc.o1n)", "v(xadc.o2p)", "v(xadc.o2n)", *(f"v({node})" for pair in SUMMING.values() for node in pair)]
     deck = f"""* snipe-tally conversion at vin = {vin_vr} VR
@@ -107,19 +103,8 @@ rpd pd_source pd 1k
 rstart start_source start 1k
 
 * Sequencer
-abridge_in [clk pd start] [dclk dpd dstart] logic_in
-abridge_bits [a b ready] [da db dready] comparator_in
-asequencer [dready db da dstart dpd dclk] [{outputs}] sequencer
-abridge_lines [{line_outputs}] [{" ".join(f"{name}_cell" for name in LINES)}] logic_out
-abridge_code [{code_outputs}] [{code_nodes}] logic_out
-{chr(10).join(f"rline_{name} {name}_cell {name} 1k" for name in LINES)}
-.model logic_in adc_bridge in_low={{logic_supply / 2}} in_high={{logic_supply / 2}} rise_delay=0.2n fall_delay=0.2n
-.model comparator_in adc_bridge in_low={{supply / 2}} in_high={{supply / 2}} rise_delay=0.2n fall_delay=0.2n
-.model logic_out dac_bridge out_low=0 out_high={{logic_supply}} t_rise=0.5n t_fall=0.5n input_load=1e-15
+.include {HOOKUP}
 .model sequencer d_cosim simulation="{COSIM}"
-cload_a a 0 3f
-cload_b b 0 3f
-cload_ready ready 0 3f
 
 * Converter
 xadc vdda 0 inp inn refp refn pd {" ".join(LINES)} a b ready snipe_tally_analog

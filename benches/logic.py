@@ -43,7 +43,8 @@ def count(text, name, label):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
     figures = {}
     try:
         for label, (sources, names) in BENCHES.items():

@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
+from extract import ExtractError, inner_names  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CIRCUIT = Path(__file__).resolve().parent / "noise" / "integrator1.sp"
@@ -19,10 +21,11 @@ CIRCUIT = Path(__file__).resolve().parent / "noise" / "integrator1.sp"
 # would give a density rising as 1/f^2 without bound.
 CONVERSION = 2 * 74 * 500e-9
 START_HZ = 1 / CONVERSION
-STOP_HZ = 100e9
+STOP_HZ = 1e12
 POINTS_PER_DECADE = 20
 # Above about 10 GHz the switches' induced gate noise keeps the density falling
-# more slowly than 1/f^2. The extrapolated tail is counted, and must stay small.
+# more slowly than 1/f^2, so the sweep runs a decade past the sensing low-pass.
+# The extrapolated tail is counted, and must stay small.
 TAIL_LIMIT = 0.05
 
 # The phases of one period: switch lines held high, the differential voltage
@@ -170,6 +173,11 @@ def noise(output, phase, file):
 
 def write_deck(folder):
     title, _, body = CIRCUIT.read_text().partition("\n")
+    netlist = Path(environment("NETLIST"))
+    try:
+        netlist_text = netlist.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error.strerror}") from None
     deck = "\n".join([
         title,
         f".include {environment('HEADER')}",
@@ -177,6 +185,10 @@ def write_deck(folder):
         body,
         control(),
     ])
+    try:
+        deck = inner_names(deck, netlist_text)
+    except ExtractError as error:
+        raise MeasureError(str(error)) from None
     (folder / "noise.cir").write_text(deck)
 
 

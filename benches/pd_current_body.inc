@@ -20,35 +20,9 @@ rrefp refp_source refp 1k
 rrefn refn_source refn 1k
 
 * Sequencer
-abridge_in [clk pd start] [dclk dpd dstart] logic_in
-abridge_bits [a b ready] [da db dready] comparator_in
-asequencer [dready db da dstart dpd dclk] [dout31 dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] sequencer
-abridge_lines [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17] [sin_cell sinx_cell stop1_cell tr1_cell sref1_cell srefx1_cell rst1_cell smp2_cell stop2_cell tr2_cell sref2_cell srefx2_cell rst2_cell keep_cell swap_cell cms_cell cmt_cell strobe_cell] logic_out
-rline_sin sin_cell sin 1k
-rline_sinx sinx_cell sinx 1k
-rline_stop1 stop1_cell stop1 1k
-rline_tr1 tr1_cell tr1 1k
-rline_sref1 sref1_cell sref1 1k
-rline_srefx1 srefx1_cell srefx1 1k
-rline_rst1 rst1_cell rst1 1k
-rline_smp2 smp2_cell smp2 1k
-rline_stop2 stop2_cell stop2 1k
-rline_tr2 tr2_cell tr2 1k
-rline_sref2 sref2_cell sref2 1k
-rline_srefx2 srefx2_cell srefx2 1k
-rline_rst2 rst2_cell rst2 1k
-rline_keep keep_cell keep 1k
-rline_swap swap_cell swap 1k
-rline_cms cms_cell cms 1k
-rline_cmt cmt_cell cmt 1k
-rline_strobe strobe_cell strobe 1k
-.model logic_in adc_bridge in_low={(vddd - logic_drop) / 2} in_high={(vddd - logic_drop) / 2} rise_delay=0.2n fall_delay=0.2n
-.model comparator_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.2n fall_delay=0.2n
-.model logic_out dac_bridge out_low=0 out_high={vddd - logic_drop} t_rise=0.5n t_fall=0.5n input_load=1e-15
+.param supply={vdd} logic_supply={vddd - logic_drop}
+.include $ROOT/benches/sequencer_hookup.inc
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so"
-cload_a a 0 3f
-cload_b b 0 3f
-cload_ready ready 0 3f
 
 * Converter
 xadc vdda 0 inp inn refp refn pd sin sinx stop1 tr1 sref1 srefx1 rst1 smp2 stop2 tr2 sref2 srefx2 rst2 keep swap cms cmt strobe a b ready snipe_tally_analog

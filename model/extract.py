@@ -92,28 +92,54 @@ def mim(words):
     return copies * (AREA_F_PER_M2 * width * length + PERIMETER_F_PER_M * 2 * (width + length))
 
 
+# Plates of each capacitor, by the integrators' own nets, which keep their names
+# when the cell is extracted from its layout
+PLATES = {
+    "integrator1": {("CS1", "p"): ("tpp", "bpp"), ("CS1", "n"): ("tpn", "bpn"),
+                    ("CI1", "p"): ("sump", "c1p"), ("CI1", "n"): ("sumn", "c1n")},
+    "integrator2": {("CS2", "p"): ("tp", "bp"), ("CS2", "n"): ("tn", "bn"),
+                    ("CI2", "p"): ("cps", "cpo"), ("CI2", "n"): ("cns", "cno")},
+}
+
+
 def capacitors(netlist_text):
-    """Cs1, Ci1, Cs2 and Ci2 for one side, each the mean of its two sides."""
+    """Cs1, Ci1, Cs2 and Ci2 for one side, each the mean of its two sides, summed over the cap_cmim units between their plates."""
     blocks = subcircuits(netlist_text)
     found = {}
-    for cell, index in (("integrator1", "1"), ("integrator2", "2")):
+    for cell, plates in PLATES.items():
         if cell not in blocks:
             raise ExtractError(f"the netlist has no subcircuit {cell}")
         sides = {}
         for words in blocks[cell]:
-            name = words[0].lower()
-            match = re.fullmatch(rf"x(cs|ci){index}([pn])\w*", name)
-            if match and any(word.lower() == "cap_cmim" for word in words):
-                key = (match.group(1), match.group(2))
-                sides[key] = sides.get(key, 0.0) + mim(words)
-        for kind in ("cs", "ci"):
-            plus, minus = sides.get((kind, "p")), sides.get((kind, "n"))
+            if len(words) < 4 or words[3].lower() != "cap_cmim":
+                continue
+            terminals = (words[1].lower(), words[2].lower())
+            for key, pair in plates.items():
+                if terminals == pair:
+                    sides[key] = sides.get(key, 0.0) + mim(words)
+        for name in sorted({key[0] for key in plates}):
+            plus, minus = sides.get((name, "p")), sides.get((name, "n"))
             if plus is None or minus is None:
-                raise ExtractError(f"{cell} lacks a cap_cmim {kind.upper()}{index} on one side")
+                raise ExtractError(f"{cell} lacks a cap_cmim {name} on one side")
             if abs(plus - minus) > SIDE_MISMATCH * (plus + minus) / 2:
-                raise ExtractError(f"{kind.upper()}{index} differs between sides: {plus * 1e15:.2f} and {minus * 1e15:.2f} fF")
-            found[f"{kind.upper()}{index}"] = (plus + minus) / 2
+                raise ExtractError(f"{name} differs between sides: {plus * 1e15:.2f} and {minus * 1e15:.2f} fF")
+            found[name] = (plus + minus) / 2
     return found
+
+
+def flat(netlist_text, cell="integrator1", child="ota1"):
+    """Whether cell is flat, as its layout extraction gives it, rather than holding child as an instance."""
+    blocks = subcircuits(netlist_text)
+    if cell not in blocks:
+        raise ExtractError(f"the netlist has no subcircuit {cell}")
+    return not any(words[0].lower().startswith("x") and words[-1].lower() == child for words in blocks[cell])
+
+
+def inner_names(text, netlist_text):
+    """Deck text with the nets inside ota1 named as the netlist has them: x1.xota.cm, or x1.xota_cm when extracted."""
+    if not flat(netlist_text):
+        return text
+    return re.sub(r"\.xota\.(\w)", r".xota_\1", text)
 
 
 def mismatch_header(header_text, seed):
@@ -207,8 +233,10 @@ def extract(folder, seeds=SEEDS):
         print(f"model: {name} = {value * 1e15:.2f} fF")
 
     # Loop gain of each integrator in its integrating phase
+    netlist_text = netlist.read_text()
     print("model: running ota1_loop", flush=True)
-    gain1_db, unity1_mhz = require(simulate(folder, "ota1_loop", header, netlist, deck_body(OTA1_LOOP)),
+    loop1 = inner_names(deck_body(OTA1_LOOP), netlist_text)
+    gain1_db, unity1_mhz = require(simulate(folder, "ota1_loop", header, netlist, loop1),
                                    ["gain_db", "ugf_mhz"], "ota1_loop")
     print("model: running ota2_loop", flush=True)
     gain2_db, unity2_mhz = require(simulate(folder, "ota2_loop", header, netlist, deck_body(OTA2_LOOP)),
@@ -219,7 +247,7 @@ def extract(folder, seeds=SEEDS):
     print(f"model: ota2 {gain2_db:.2f} dB, loop unity gain {unity2_mhz:.2f} MHz")
 
     # Input offset of ota1 over fixed seeds
-    circuit = deck_body(OTA1_LOOP, until_control=True) + offset_control()
+    circuit = inner_names(deck_body(OTA1_LOOP, until_control=True), netlist_text) + offset_control()
     header_text = header.read_text()
     offsets = []
     for seed in seeds:

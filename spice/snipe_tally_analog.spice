@@ -73,8 +73,6 @@ cwire_sinx_eb sinx_eb vssa 15f
 cwire_sinx_l sinx_l vssa 15f
 cwire_sinx_lb sinx_lb vssa 15f
 cwire_stop1_e stop1_e vssa 15f
-cwire_stop1_l stop1_l vssa 15f
-cwire_stop1_lb stop1_lb vssa 15f
 cwire_tr1_e tr1_e vssa 15f
 cwire_tr1_eb tr1_eb vssa 15f
 cwire_tr1_l tr1_l vssa 15f

@@ -207,6 +207,10 @@ XCI1PA sump c1p cap_cmim w=10u l=10u m=1
 XCI1PB sump c1p cap_cmim w=10u l=10u m=1
 XCI1NA sumn c1n cap_cmim w=10e-6 l=10e-6 m=1
 XCI1NB sumn c1n cap_cmim w=10e-6 l=10e-6 m=1
+XCD0 vssa vssa cap_cmim w=10u l=10u m=1
+XOTA vdda vssa sumn sump ota1
+.ends
+.subckt ota1 vdda vssa inp inn
 XCCP outp cm cap_cmim w=5u l=5u m=1
 .ends
 .subckt integrator2 vdda vssa
@@ -248,6 +252,45 @@ class CapacitorTests(unittest.TestCase):
         print("extract: a netlist without integrator2 fails")
         with self.assertRaises(ExtractError):
             extract.capacitors(NETLIST.split(".subckt integrator2")[0])
+
+    def test_capacitors_found_by_their_plates(self):
+        print("extract: renamed units are found by the nets of their plates, as in an extracted cell")
+        renamed = NETLIST.replace("XCI1PA sump", "XC17 sump").replace("XCS1P tpp", "XC3 tpp")
+        self.assertEqual(extract.capacitors(renamed), extract.capacitors(NETLIST))
+
+    def test_swapped_plates_are_not_counted(self):
+        print("extract: a unit with its plates the wrong way round leaves its side short")
+        with self.assertRaises(ExtractError):
+            extract.capacitors(NETLIST.replace("XCI1PA sump c1p", "XCI1PA c1p sump"))
+
+
+FLAT = """* integrator1, extracted by Magic
+.subckt integrator1 vdda vssa a b
+XC1 sump c1p cap_cmim w=9.1u l=9.1u
+XM4 xota_xp xota_cm vssa vssa sg13_lv_nmos w=12u l=4u ng=3
+.ends integrator1
+"""
+
+
+class InnerNameTests(unittest.TestCase):
+
+    DECK = "lmcp mcp2 x1.xota.cm 1u\n.save v(x1.sump) v(x1.xota.xp)\n"
+
+    def test_hierarchical_names_kept(self):
+        print("extract: nets inside ota1 keep their dotted names in the schematic")
+        self.assertFalse(extract.flat(NETLIST))
+        self.assertEqual(extract.inner_names(self.DECK, NETLIST), self.DECK)
+
+    def test_extracted_names(self):
+        print("extract: nets inside ota1 take the extracted names in a flat integrator1")
+        self.assertTrue(extract.flat(FLAT))
+        self.assertEqual(extract.inner_names(self.DECK, FLAT),
+                         "lmcp mcp2 x1.xota_cm 1u\n.save v(x1.sump) v(x1.xota_xp)\n")
+
+    def test_missing_integrator_fails(self):
+        print("extract: a netlist without integrator1 fails")
+        with self.assertRaises(ExtractError):
+            extract.inner_names(self.DECK, NETLIST.split(".subckt integrator1")[0] + NETLIST.split(".ends\n", 2)[2])
 
 
 HEADER = """* tt

@@ -43,26 +43,56 @@ C {opin.sym} -600 600 0 0 {name=p36 lab=bop}
 C {opin.sym} -600 640 0 0 {name=p37 lab=bon}
 C {ipin.sym} -600 680 0 0 {name=p38 lab=gcp}
 C {ipin.sym} -600 720 0 0 {name=p39 lab=gcn}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CS1P model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l36 sig_type=std_logic lab=tpp}
-C {lab_pin.sym} 0 30 0 0 {name=l37 sig_type=std_logic lab=bpp}
-T {Cs1 250 fF, top plate on the summing side} -40 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=CS1N model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 240 -30 0 0 {name=l38 sig_type=std_logic lab=tpn}
-C {lab_pin.sym} 240 30 0 0 {name=l39 sig_type=std_logic lab=bpn}
-T {Cs1 250 fF} 200 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CI1PA model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l40 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 480 30 0 0 {name=l41 sig_type=std_logic lab=c1p}
-T {Ci1 is two Cs1 units, so alpha1 rests on unit matching} 440 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CI1PB model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l42 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 720 30 0 0 {name=l43 sig_type=std_logic lab=c1p}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CI1NA model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l44 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 960 30 0 0 {name=l45 sig_type=std_logic lab=c1n}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CI1NB model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l46 sig_type=std_logic lab=sumn}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CS1PA model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=lc1 sig_type=std_logic lab=tpp}
+C {lab_pin.sym} 0 30 0 0 {name=lc2 sig_type=std_logic lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=CS1PB model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 -30 0 0 {name=lc3 sig_type=std_logic lab=tpp}
+C {lab_pin.sym} 160 30 0 0 {name=lc4 sig_type=std_logic lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CS1NA model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=lc5 sig_type=std_logic lab=tpn}
+C {lab_pin.sym} 320 30 0 0 {name=lc6 sig_type=std_logic lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CS1NB model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 0 {name=lc7 sig_type=std_logic lab=tpn}
+C {lab_pin.sym} 480 30 0 0 {name=lc8 sig_type=std_logic lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CI1PA model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 -30 0 0 {name=lc9 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 640 30 0 0 {name=lc10 sig_type=std_logic lab=c1p}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CI1PB model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=lc11 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 800 30 0 0 {name=lc12 sig_type=std_logic lab=c1p}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CI1PC model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 -30 0 0 {name=lc13 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 960 30 0 0 {name=lc14 sig_type=std_logic lab=c1p}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=CI1PD model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 0 {name=lc15 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 1120 30 0 0 {name=lc16 sig_type=std_logic lab=c1p}
+C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=CI1NA model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 130 0 0 {name=lc17 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 0 190 0 0 {name=lc18 sig_type=std_logic lab=c1n}
+C {sg13g2_pr/cap_cmim.sym} 160 160 0 0 {name=CI1NB model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 130 0 0 {name=lc19 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 160 190 0 0 {name=lc20 sig_type=std_logic lab=c1n}
+C {sg13g2_pr/cap_cmim.sym} 320 160 0 0 {name=CI1NC model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 130 0 0 {name=lc21 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 320 190 0 0 {name=lc22 sig_type=std_logic lab=c1n}
+C {sg13g2_pr/cap_cmim.sym} 480 160 0 0 {name=CI1ND model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 480 130 0 0 {name=lc23 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 480 190 0 0 {name=lc24 sig_type=std_logic lab=c1n}
+C {sg13g2_pr/cap_cmim.sym} 640 160 0 0 {name=CD0 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 130 0 0 {name=lc25 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 640 190 0 0 {name=lc26 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=CD1 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 130 0 0 {name=lc27 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 800 190 0 0 {name=lc28 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 960 160 0 0 {name=CD2 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 130 0 0 {name=lc29 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 960 190 0 0 {name=lc30 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1120 160 0 0 {name=CD3 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 130 0 0 {name=lc31 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1120 190 0 0 {name=lc32 sig_type=std_logic lab=vssa}
+T {One 125 fF unit, two a Cs1 and four a Ci1, so alpha1 rests on unit matching} -40 -60 0 0 0.2 0.2 {}
+T {Array corner dummies, both plates on vssa} 400 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 30 0 0 {name=l47 sig_type=std_logic lab=c1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNSTOPP w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l48 sig_type=std_logic lab=tpp}

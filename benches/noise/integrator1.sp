@@ -69,16 +69,19 @@ cnextp o1p 0 100f
 cnextn o1n 0 100f
 
 * differential voltages across Cs1 and Ci1
-* Each is read inside the cap_cmim model, across its ideal capacitor, which
-* holds the charge. The 55 mOhm in series adds a flat noise at the pins that
-* never rolls off. Noiseless controlled sources form the sums, so .noise can
-* take each as its output. Ci1 is two capacitors in parallel on each side.
-ecs1 csa 0 x1.xcs1p.1 x1.bpp 1
-ecs2 cs csa x1.bpn x1.xcs1n.1 1
-eci1 cia 0 x1.xci1pa.1 o1p 0.5
-eci2 cib cia x1.xci1pb.1 o1p 0.5
-eci3 cic cib o1n x1.xci1na.1 0.5
-eci4 ci cic o1n x1.xci1nb.1 0.5
+* Each is read across integrator1's own nets, which keep their names in the
+* extracted cell. Noiseless controlled sources form the sums, so .noise can
+* take each as its output. The 55 mOhm in series inside each cap_cmim adds a
+* flat noise at the pins that is not stored charge and never rolls off, so a
+* noiseless 100 GHz low-pass takes it out, far above every switched pole.
+ecs1 csa 0 x1.tpp x1.bpp 1
+ecs2 csr csa x1.bpn x1.tpn 1
+rcs csr cs 1 noisy=0
+ccs cs 0 1.5915p
+eci1 cia 0 x1.sump o1p 1
+eci2 cir cia o1n x1.sumn 1
+rci cir ci 1 noisy=0
+cci ci 0 1.5915p
 
 * dc memory of the nodes that only capacitors hold
 * Each path is open in the transient and closed for op and noise. Its choke

@@ -1,0 +1,148 @@
+integrator1 output step of one reference transfer each way
+
+.param vcmi=0.4 vcmo=0.55 period=500n slot=62.5n
+.param ta={10*period} tb={11*period}
+
+* supplies and bias stand-ins
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+iib ib 0 5u
+vcmis vcmis 0 {vcmi}
+rcmi vcmis vcmi 5k
+vcmos vcmos 0 {vcmo}
+rcmo vcmos vcmo 5k
+
+* zero input, reference through its source impedance
+vins ins 0 0.6
+rinp ins inp 1k
+rinn ins inn 1k
+vrefps refps 0 0.8
+vrefns refns 0 0.4
+rrefp refps refp 1k
+rrefn refns refn 1k
+
+* phase lines
+* Reset until ta, then two periods that sample the zero input in phi1 and
+* transfer it in phi2. Period a samples the reference in phi3 and period b
+* the crossed reference, each transferred in phi4. Every top-plate switch
+* opens 2 ns before its bottom-plate switch.
+vrst rst_s 0 pwl(0 {vdd} {ta} {vdd} {ta+1n} 0)
+vrstb rstb_s 0 pwl(0 0 {ta} 0 {ta+1n} {vdd})
+vstop stop_s 0 pwl(0 {vdd} {ta+121n} {vdd} {ta+122n} 0
++ {ta+316.5n} 0 {ta+317.5n} {vdd} {ta+371n} {vdd} {ta+372n} 0
++ {tb+4n} 0 {tb+5n} {vdd} {tb+121n} {vdd} {tb+122n} 0
++ {tb+316.5n} 0 {tb+317.5n} {vdd} {tb+371n} {vdd} {tb+372n} 0)
+vsin sin_s 0 pwl(0 0 {ta+4n} 0 {ta+5n} {vdd} {ta+123n} {vdd} {ta+124n} 0
++ {tb+4n} 0 {tb+5n} {vdd} {tb+123n} {vdd} {tb+124n} 0)
+vsinb sinb_s 0 pwl(0 {vdd} {ta+4n} {vdd} {ta+5n} 0 {ta+123n} 0 {ta+124n} {vdd}
++ {tb+4n} {vdd} {tb+5n} 0 {tb+123n} 0 {tb+124n} {vdd})
+vsref sref_s 0 pwl(0 0 {ta+316.5n} 0 {ta+317.5n} {vdd} {ta+373n} {vdd} {ta+374n} 0)
+vsrefb srefb_s 0 pwl(0 {vdd} {ta+316.5n} {vdd} {ta+317.5n} 0 {ta+373n} 0 {ta+374n} {vdd})
+vsrefx srefx_s 0 pwl(0 0 {tb+316.5n} 0 {tb+317.5n} {vdd} {tb+373n} {vdd} {tb+374n} 0)
+vsrefxb srefxb_s 0 pwl(0 {vdd} {tb+316.5n} {vdd} {tb+317.5n} 0 {tb+373n} 0 {tb+374n} {vdd})
+vtre tre_s 0 pwl(0 0 {ta+129n} 0 {ta+130n} {vdd} {ta+246n} {vdd} {ta+247n} 0
++ {ta+379n} 0 {ta+380n} {vdd} {ta+496n} {vdd} {ta+497n} 0
++ {tb+129n} 0 {tb+130n} {vdd} {tb+246n} {vdd} {tb+247n} 0
++ {tb+379n} 0 {tb+380n} {vdd} {tb+496n} {vdd} {tb+497n} 0)
+vtreb treb_s 0 pwl(0 {vdd} {ta+129n} {vdd} {ta+130n} 0 {ta+246n} 0 {ta+247n} {vdd}
++ {ta+379n} {vdd} {ta+380n} 0 {ta+496n} 0 {ta+497n} {vdd}
++ {tb+129n} {vdd} {tb+130n} 0 {tb+246n} 0 {tb+247n} {vdd}
++ {tb+379n} {vdd} {tb+380n} 0 {tb+496n} 0 {tb+497n} {vdd})
+vtrl trl_s 0 pwl(0 0 {ta+129n} 0 {ta+130n} {vdd} {ta+248n} {vdd} {ta+249n} 0
++ {ta+379n} 0 {ta+380n} {vdd} {ta+498n} {vdd} {ta+499n} 0
++ {tb+129n} 0 {tb+130n} {vdd} {tb+248n} {vdd} {tb+249n} 0
++ {tb+379n} 0 {tb+380n} {vdd} {tb+498n} {vdd} {tb+499n} 0)
+vtrlb trlb_s 0 pwl(0 {vdd} {ta+129n} {vdd} {ta+130n} 0 {ta+248n} 0 {ta+249n} {vdd}
++ {ta+379n} {vdd} {ta+380n} 0 {ta+498n} 0 {ta+499n} {vdd}
++ {tb+129n} {vdd} {tb+130n} 0 {tb+248n} 0 {tb+249n} {vdd}
++ {tb+379n} {vdd} {tb+380n} 0 {tb+498n} 0 {tb+499n} {vdd})
+vcmt cmt_s 0 pulse(0 {vdd} 4n 1n 1n {2*slot-5n} {period})
+vcmtb cmtb_s 0 pulse({vdd} 0 4n 1n 1n {2*slot-5n} {period})
+vcms cms_s 0 pulse(0 {vdd} {4*slot+4n} 1n 1n {2*slot-5n} {period})
+vcmsb cmsb_s 0 pulse({vdd} 0 {4*slot+4n} 1n 1n {2*slot-5n} {period})
+rrst rst_s rst 200
+rrstb rstb_s rstb 200
+rstop stop_s stop 200
+rsin sin_s sin 200
+rsinb sinb_s sinb 200
+rsref sref_s sref 200
+rsrefb srefb_s srefb 200
+rsrefx srefx_s srefx 200
+rsrefxb srefxb_s srefxb 200
+rtre tre_s tre 200
+rtreb treb_s treb 200
+rtrl trl_s trl 200
+rtrlb trlb_s trlb 200
+rcmt cmt_s cmt 200
+rcmtb cmtb_s cmtb 200
+rcms cms_s cms 200
+rcmsb cmsb_s cmsb 200
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* device under test, its feedback and booster pins joined as in the top
+x1 vdda vssa vssa high vcmi vcmo ib inp inn refp refn o1p o1n o1p o1n
++ sin sinb low high sref srefb srefx srefxb stop tre treb trl trlb rst rstb cms cmsb cmt cmtb
++ boostp boostn boostp boostn integrator1
+
+* next stage: integrator2 sampling capacitors and a comparator gate
+cnextp o1p 0 105f
+cnextn o1n 0 105f
+
+.save v(o1p) v(o1n) v(refp) v(refn) v(vcmo)
+
+.control
+set num_threads=1
+let tend = 5.999u
+
+echo "int1_step: reset, then one reference transfer each way"
+tran 0.5n 6u
+let tlast = time[length(time)-1]
+if tlast < tend
+  echo "int1_step: transient stopped at $&tlast s"
+  quit 1
+end
+
+* differential output before and after each reference transfer
+let od = v(o1p) - v(o1n)
+let oc = (v(o1p) + v(o1n))/2
+let vr = v(refp) - v(refn)
+let a0 = -1
+let a1 = -1
+let b0 = -1
+let b1 = -1
+let ref = -1
+let ocm = -1
+meas tran a0 find od at=5.3u
+meas tran a1 find od at=5.499u
+meas tran b0 find od at=5.8u
+meas tran b1 find od at=5.999u
+meas tran ref find vr at=5.37u
+meas tran ocm find oc at=5.999u
+let stepa = a1 - a0
+let stepb = b1 - b0
+let alpha = (stepa - stepb) / (2 * ref)
+if alpha < 0
+  let alpha = -alpha
+end
+let stepamv = stepa * 1e3
+let stepbmv = stepb * 1e3
+let ocmmv = (ocm - v(vcmo)[0]) * 1e3
+echo "int1_step: steps $&stepamv and $&stepbmv mV for a $&ref V reference, output common mode $&ocmmv mV from vcmo"
+
+* refuse steps that are not one transfer each way
+let small = 0.1 * ref
+let large = 0.9 * ref
+if stepa * stepb > 0 | abs(stepa) < small | abs(stepb) < small | abs(stepa) > large | abs(stepb) > large
+  echo "int1_step: the two steps are not one reference transfer each way"
+  quit 1
+end
+if abs(ocmmv) > 20
+  echo "int1_step: output common mode more than 20 mV from vcmo"
+  quit 1
+end
+echo "alpha = $&alpha"
+echo "step_mv = $&stepamv"
+quit 0
+.endc
+.end
