@@ -10,7 +10,7 @@ CELLS = integrator1 integrator2 comparator bias clock_driver
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlist cosim test convert clean
+.PHONY: all netlist cosim test convert clean layout picture
 
 all: netlist cosim
 
@@ -47,3 +47,24 @@ test: cosim
 # One conversion at the typical corner
 convert: all
 	signoff sim signoff/snipe_tally.toml convert --corner tt --at vin_vr=0.5 --samples 0
+
+# Shortest bench of every block at the crossed corners, outside CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) benches/crossings.py --jobs 3
+
+# Drawn integrator1, from the kit's PCells
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_GDS = build/layout/integrator1.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): $(wildcard layout/*.py)
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/integrator1.py -rd out=$@
+
+# Picture of the drawn cell for the datasheet
+picture: doc/integrator1_layout.png
+
+doc/integrator1_layout.png: $(LAYOUT_GDS) layout/render.py
+	$(KLAYOUT) -r layout/render.py -rd gds=$(LAYOUT_GDS) -rd png=$@

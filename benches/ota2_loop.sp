@@ -76,25 +76,36 @@ xcmpb vdda_cmp 0 0 o2p o2n bq bqb comparator
 cwp o2p 0 20f
 cwn o2n 0 20f
 
-* DC memory for the nodes that only capacitors hold; the dc values are the state at t = 0
-vmsp msp 0 0.4
-lmsp xdut.sp msp 1e9
-vmsn msn 0 0.4
-lmsn xdut.sn msn 1e9
-vmbp mbp 0 0.55
-lmbp xdut.bp mbp 1e9
-vmbn mbn 0 0.55
-lmbn xdut.bn mbn 1e9
-vmfb mfb 0 0.35
-lmfb xdut.xota.vcmfb mfb 1e9
-vmop mop 0 0.55
-lmop xdut.xota.cmop mop 1e9
-vmon mon 0 0.55
-lmon xdut.xota.cmon mon 1e9
-vmbp2 mbp2 0 0.35
-lmbp2 xdut.xota.cmbp mbp2 1e9
-vmbn2 mbn2 0 0.35
-lmbn2 xdut.xota.cmbn mbn2 1e9
+* DC memory for the nodes that only capacitors hold
+* Each path is open in the transient and closed for op and ac. The summing
+* nodes and the CMFB gate follow the outputs with the shift found in the
+* transient, so the dc loops stay closed, and the CMFB capacitor plates take a
+* fixed level. Each choke is raised to 1e12 H only after the transient,
+* because the transient stalls at its first step with so large an inductance.
+vmsp o2p msp1 0
+rmsp msp1 msp2 1e15
+lmsp msp2 xdut.sp 1u
+vmsn o2n msn1 0
+rmsn msn1 msn2 1e15
+lmsn msn2 xdut.sn 1u
+vmfp o2p mfp1 0
+rmfp mfp1 mfp2 1e15
+lmfp mfp2 xdut.xota.vcmfb 1u
+vmfn o2n mfn1 0
+rmfn mfn1 mfn2 1e15
+lmfn mfn2 xdut.xota.vcmfb 1u
+vmop mop1 0 0
+rmop mop1 mop2 1e15
+lmop mop2 xdut.xota.cmop 1u
+vmon mon1 0 0
+rmon mon1 mon2 1e15
+lmon mon2 xdut.xota.cmon 1u
+vmbp mbp1 0 0
+rmbp mbp1 mbp2 1e15
+lmbp mbp2 xdut.xota.cmbp 1u
+vmbn mbn1 0 0
+rmbn mbn1 mbn2 1e15
+lmbn mbn2 xdut.xota.cmbn 1u
 
 * Differential test currents at the outputs and at the summing nodes
 iout o2n o2p dc 0 ac 1
@@ -110,30 +121,73 @@ save v(o2p) v(o2n) v(vcmi) v(vcmo) v(xdut.sp) v(xdut.sn) v(xdut.bp) v(xdut.bn) v
 
 * Settle the reset and the CMFB with the clocks running
 tran 1n 12.2u
+strcmp other $curplot tran1
+if $other ne 0
+  echo ota2_loop: transient did not run
+  quit 1
+end
 let last = length(v(o2p)) - 1
-let tsp = v(xdut.sp)[last]
-let tsn = v(xdut.sn)[last]
-let tbp = v(xdut.bp)[last]
-let tbn = v(xdut.bn)[last]
-let tfb = v(xdut.xota.vcmfb)[last]
-let top = v(xdut.xota.cmop)[last]
-let ton = v(xdut.xota.cmon)[last]
-let tbp2 = v(xdut.xota.cmbp)[last]
-let tbn2 = v(xdut.xota.cmbn)[last]
-let tocm = (v(o2p)[last] + v(o2n)[last])/2
-echo transient end: output common mode $&tocm V
+let tlast = time[last]
+if tlast < 12.2e-6 - 1e-9
+  echo ota2_loop: transient stopped at $&tlast s
+  quit 1
+end
 
-* Hold those levels for the operating point
-alter vmsp dc = $&tsp
-alter vmsn dc = $&tsn
-alter vmbp dc = $&tbp
-alter vmbn dc = $&tbn
-alter vmfb dc = $&tfb
-alter vmop dc = $&top
-alter vmon dc = $&ton
-alter vmbp2 dc = $&tbp2
-alter vmbn2 dc = $&tbn2
+* Take the levels in the last CMFB transfer slot
+* The cmt switches kick the outputs by about 30 mV when they open at the fast
+* corner, and the outputs drift until the next transfer, so the levels are read
+* while the CMFB capacitors are connected.
+let tsample = 12.12e-6
+foreach name outp outn sump sumn gate cmop cmon cmbp cmbn
+  let $name = -1
+end
+meas tran outp find v(o2p) at=$&tsample
+meas tran outn find v(o2n) at=$&tsample
+meas tran sump find v(xdut.sp) at=$&tsample
+meas tran sumn find v(xdut.sn) at=$&tsample
+meas tran gate find v(xdut.xota.vcmfb) at=$&tsample
+meas tran cmop find v(xdut.xota.cmop) at=$&tsample
+meas tran cmon find v(xdut.xota.cmon) at=$&tsample
+meas tran cmbp find v(xdut.xota.cmbp) at=$&tsample
+meas tran cmbn find v(xdut.xota.cmbn) at=$&tsample
+foreach name outp outn sump sumn gate cmop cmon cmbp cmbn
+  if $name < 0
+    echo ota2_loop: transient level $name missing
+    quit 1
+  end
+end
+let tocm = (outp + outn)/2
+let shiftp = outp - sump
+let shiftn = outn - sumn
+let shiftc = tocm - gate
+echo transient: input cm $&sump $&sumn V, output cm $&tocm V, cmfb gate $&gate V
+
+* Close the dc memory with the transient levels
+alter vmsp dc = $&shiftp
+alter vmsn dc = $&shiftn
+alter vmfp dc = $&shiftc
+alter vmfn dc = $&shiftc
+alter vmop dc = $&cmop
+alter vmon dc = $&cmon
+alter vmbp dc = $&cmbp
+alter vmbn dc = $&cmbn
+foreach r rmsp rmsn rmfp rmfn rmop rmon rmbp rmbn
+  alter $r = 1e6
+end
+foreach l lmsp lmsn lmfp lmfn lmop lmon lmbp lmbn
+  alter $l = 1e12
+end
+
+* Operating point
+* A 1 TOhm shunt on every node lets the op find the nodes that only off
+* switches touch. It is far above every resistance that sets a figure.
+option rshunt=1e12
 op
+strcmp other $curplot op1
+if $other ne 0
+  echo ota2_loop: operating point failed
+  quit 1
+end
 let icm = (v(xdut.sp) + v(xdut.sn))/2
 let ocm = (v(o2p) + v(o2n))/2
 let idiff = v(xdut.sp) - v(xdut.sn)

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Crossed-corner runs and their record"""
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF_CONFIG = "signoff/snipe_tally.toml"
+BENCHES = ["comparator_decide", "clock_dead", "wake_pd", "wake_ramp",
+           "ota1_loop", "ota1_cm_step", "ota2_loop", "pd_current"]
+NOTES = {
+    "ota1_loop": "The first OTA is budgeted at no less than 66 dB of DC gain at the worst corner (snipe-tally architecture, "
+                 "Blocks and budgets), because the model INL loses its margin below that gain. A gain_db under 66 dB "
+                 "therefore meets its row but not the budget.",
+}
+FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:,\s|$)")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="crossings/crossings.toml")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--bench", action="append", help="run only these benches")
+    return parser.parse_args(argv)
+
+
+def load_rows():
+    """Rows of the sign-off configuration and its locked limits, by figure"""
+    config = tomllib.loads((ROOT / SIGNOFF_CONFIG).read_text())
+    specs = list(config.get("spec", []))
+    if "include" in config:
+        specs += tomllib.loads((ROOT / config["include"]).read_text()).get("spec", [])
+    rows = {}
+    for spec in specs:
+        rows.setdefault(spec["figure"], []).append(spec)
+    return rows
+
+
+def git_state():
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return result.stdout if result.returncode == 0 else ""
+    commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines() if line]
+    return commit, changed
+
+
+def run_one(config, bench, corner, out):
+    folder = out / f"{bench}.{corner}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (out / f"{bench}.{corner}.log").write_text(" ".join(command) + "\n" + text)
+    return parse_run(bench, corner, text, result.returncode, folder)
+
+
+def parse_run(bench, corner, text, returncode, folder):
+    """Figures as printed, the netlist note, and the reason of a stopped run"""
+    run = {"figures": {}, "returncode": returncode, "reason": "", "netlists": ""}
+    said = ""
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            run["figures"] = dict(PAIR.findall(match.group(3) + ", "))
+            said = match.group(3).split("; see ")[0].strip()
+        if line.startswith("Schematic of") or "Schematic of" in line or "xtracted" in line:
+            run["netlists"] = line.split(";")[0].replace("Not a sign-off.", "").strip()
+    if returncode != 0 or not run["figures"]:
+        run["figures"] = {}
+        run["reason"] = stop_reason(bench, said or text.strip(), folder)
+    return run
+
+
+def stop_reason(bench, said, folder):
+    """What signoff said, with the testbench's own last message if it stopped itself"""
+    own = []
+    for log in sorted(folder.glob("**/run.log")):
+        own += [line.strip() for line in log.read_text(errors="replace").splitlines()
+                if line.strip().startswith(f"{bench}:")]
+    reason = said.splitlines()[-1][:300] if said else "no output"
+    if own:
+        reason += f" ({own[-1]})"
+    return reason
+
+
+def value_numbers(value):
+    return [float(part) for part in value.split("..") if NUMBER.match(part)]
+
+
+def is_miss(value, row):
+    numbers = value_numbers(value)
+    if not numbers:
+        return False
+    if "min" in row and min(numbers) < row["min"]:
+        return True
+    if "max" in row and max(numbers) > row["max"]:
+        return True
+    return False
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        bound = f"{row['min']} to {row['max']} {unit}"
+    elif "min" in row:
+        bound = f"at least {row['min']} {unit}"
+    else:
+        bound = f"at most {row['max']} {unit}"
+    return f"{row['name']}, {bound.strip()}"
+
+
+def list_table(header, body, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + body:
+        lines.append("   * - " + (row[0] or " "))
+        for cell in row[1:]:
+            lines.append("     - " + (cell or " "))
+    return lines + [""]
+
+
+def corner_text(corner):
+    passives = corner.get("res", "typical")
+    if corner.get("res") != corner.get("cap"):
+        passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
+    return [corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['params'].get('vddd', corner['vdd'])} V",
+            f"{corner['temp']} C", passives, corner.get("hbt", "typical")]
+
+
+def write_doc(path, corners, benches, results, rows, started, commit, changed):
+    names = [corner["name"] for corner in corners]
+    netlist_notes = {run["netlists"] for run in results.values() if run["netlists"]}
+    integrator1 = [note for note in netlist_notes if "integrator1" in note]
+    if integrator1 and all(note.startswith("Schematic of") for note in integrator1):
+        source = "integrator1 was simulated from its schematic, because it is not drawn yet."
+    elif integrator1:
+        source = "integrator1 was simulated from its extracted layout."
+    else:
+        source = "No run reported how integrator1 was simulated."
+    if netlist_notes and all(note.startswith("Schematic of") for note in netlist_notes):
+        source += " Every other block was simulated from its schematic too."
+    state = f"commit {commit}"
+    if changed:
+        state += " with uncommitted changes in " + ", ".join(changed)
+
+    title = "Crossed-corner runs"
+    text = [title, "=" * len(title), "",
+            ".. This file is generated by `make crossings` (python3 benches/crossings.py). Do not edit it.", "",
+            "Every block's shortest testbench is run once at each crossing that the supply, temperature and "
+            "passive ranges of the specification allow. The runs are outside CI, and the figures are printed "
+            "exactly as `signoff sim` printed them. A figure beyond the limit of its row in the sign-off "
+            "configuration is marked as a miss. Figures without a row carry no limit.", "",
+            f"The runs started on {started} UTC, on {state}. {source} vddd follows vdd at every crossing.", "",
+            "Crossings", "---------", ""]
+    text += list_table(["Crossing", "Transistors", "vdd", "vddd", "Temperature", "Resistors and capacitors",
+                        "Bipolars"], [corner_text(corner) for corner in corners])
+
+    misses = []
+    for bench in benches:
+        text += [bench, "-" * len(bench), ""]
+        figures = []
+        for name in names:
+            for figure in results[bench, name]["figures"]:
+                if figure not in figures:
+                    figures.append(figure)
+        body = []
+        for figure in figures:
+            bench_rows = rows.get(f"{bench}.{figure}", [])
+            cells = []
+            for name in names:
+                value = results[bench, name]["figures"].get(figure, "")
+                missed = [row for row in bench_rows if value and is_miss(value, row)]
+                if missed:
+                    misses.append((bench, name, figure, value, missed))
+                    value += " (miss)"
+                cells.append(value)
+            body.append([figure, "; ".join(limit_text(row) for row in bench_rows)] + cells)
+        stopped = [(name, results[bench, name]["reason"]) for name in names if results[bench, name]["reason"]]
+        if body:
+            text += list_table(["Figure", "Row and limit"] + names, body)
+        if bench in NOTES:
+            text += [NOTES[bench], ""]
+        for name, reason in stopped:
+            reason = reason.replace("*", "\\*")
+            text += [f"At {name} the run stopped: {reason}", ""]
+
+    text += ["Misses", "------", ""]
+    if misses:
+        text += list_table(["Testbench", "Crossing", "Figure", "Value", "Row and limit"],
+                           [[bench, name, figure, value, "; ".join(limit_text(row) for row in missed)]
+                            for bench, name, figure, value, missed in misses])
+    else:
+        text += ["No figure is beyond the limit of its row.", ""]
+    stops = [(bench, name) for bench in benches for name in names if results[bench, name]["reason"]]
+    if stops:
+        text += ["These runs stopped and gave no figures: "
+                 + ", ".join(f"{bench} at {name}" for bench, name in stops) + ".", ""]
+    path.write_text("\n".join(text).rstrip() + "\n")
+    return misses, stops
+
+
+def main(argv):
+    arguments = parse_arguments(argv)
+    config = tomllib.loads((ROOT / arguments.config).read_text())
+    corners = config["corner"]
+    configured = [bench["name"] for bench in config["bench"]]
+    benches = [bench for bench in BENCHES if bench in configured and
+               (not arguments.bench or bench in arguments.bench)]
+    out = ROOT / arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+    rows = load_rows()
+    commit, changed = git_state()
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+
+    # Start the long benches first so that the three slots stay full
+    order = sorted(((bench, corner["name"]) for bench in benches for corner in corners),
+                   key=lambda job: (job[0] not in ("ota1_cm_step", "ota1_loop", "ota2_loop", "pd_current"), job))
+    results = {}
+    print(f"crossings: {len(order)} runs, {arguments.jobs} at a time, in {arguments.out}", flush=True)
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {pool.submit(run_one, arguments.config, job[0], job[1], out): job for job in order}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            results[job] = future.result()
+            state = results[job]["reason"] or f"{len(results[job]['figures'])} figures"
+            print(f"crossings: {count}/{len(order)} {job[0]} at {job[1]} ({state})", flush=True)
+
+    misses, stops = write_doc(ROOT / arguments.doc, corners, benches, results, rows, started, commit, changed)
+    for bench, name, figure, value, _ in misses:
+        print(f"crossings: miss {bench}.{figure} = {value} at {name}")
+    for bench, name in stops:
+        print(f"crossings: stopped {bench} at {name}: {results[bench, name]['reason']}")
+    print(f"crossings: wrote {arguments.doc}, {len(misses)} misses, {len(stops)} stopped runs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
