@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
-from extract import ExtractError, inner_names  # noqa: E402
+from extract import ExtractError, dangling, inner_names  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CIRCUIT = Path(__file__).resolve().parent / "noise" / "integrator1.sp"
@@ -187,8 +187,11 @@ def write_deck(folder):
     ])
     try:
         deck = inner_names(deck, netlist_text)
+        missing = dangling(deck, netlist_text)
     except ExtractError as error:
         raise MeasureError(str(error)) from None
+    if missing:
+        raise MeasureError(f"the deck reaches nets that integrator1 does not have: {', '.join(missing)}")
     (folder / "noise.cir").write_text(deck)
 
 

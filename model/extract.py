@@ -135,6 +135,50 @@ def flat(netlist_text, cell="integrator1", child="ota1"):
     return not any(words[0].lower().startswith("x") and words[-1].lower() == child for words in blocks[cell])
 
 
+def nets(netlist_text, cell):
+    """Every net of a subcircuit: its ports and the nodes of its instances."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, inside = set(), False
+    for line in lines:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1] == cell
+            if inside:
+                found.update(words[2:])
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside:
+            found.update(words[1:-1] if words[0].startswith("x") else words[1:])
+    if not found:
+        raise ExtractError(f"the netlist has no subcircuit {cell}")
+    return found
+
+
+def has_net(netlist_text, cell, path):
+    """Whether a dotted path such as xota.cm names a net of the cell or of a subcircuit inside it."""
+    head, _, rest = path.lower().partition(".")
+    if not rest:
+        return head in nets(netlist_text, cell)
+    for words in subcircuits(netlist_text).get(cell, []):
+        if words[0].lower() == head:
+            child = [word for word in words if "=" not in word][-1].lower()
+            return has_net(netlist_text, child, rest)
+    return False
+
+
+def dangling(deck_text, netlist_text, instance="x1", cell="integrator1"):
+    """Nets that the deck reaches inside the instance and the cell does not have."""
+    reached = {match.lower() for match in re.findall(rf"\b{instance}\.([\w.]+)", deck_text, re.IGNORECASE)}
+    return sorted(path for path in reached if not has_net(netlist_text, cell, path))
+
+
 def inner_names(text, netlist_text):
     """Deck text with the nets inside ota1 named as the netlist has them: x1.xota.cm, or x1.xota_cm when extracted."""
     if not flat(netlist_text):
@@ -236,6 +280,9 @@ def extract(folder, seeds=SEEDS):
     netlist_text = netlist.read_text()
     print("model: running ota1_loop", flush=True)
     loop1 = inner_names(deck_body(OTA1_LOOP), netlist_text)
+    missing = dangling(loop1, netlist_text)
+    if missing:
+        raise ExtractError(f"ota1_loop reaches nets that integrator1 does not have: {', '.join(missing)}")
     gain1_db, unity1_mhz = require(simulate(folder, "ota1_loop", header, netlist, loop1),
                                    ["gain_db", "ugf_mhz"], "ota1_loop")
     print("model: running ota2_loop", flush=True)

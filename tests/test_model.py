@@ -287,6 +287,19 @@ class InnerNameTests(unittest.TestCase):
         self.assertEqual(extract.inner_names(self.DECK, FLAT),
                          "lmcp mcp2 x1.xota_cm 1u\n.save v(x1.sump) v(x1.xota_xp)\n")
 
+    def test_renamed_deck_reaches_only_real_nets(self):
+        print("extract: the renamed deck reaches only nets that the flat cell has")
+        self.assertEqual(extract.dangling(extract.inner_names(self.DECK, FLAT), FLAT), [])
+
+    def test_dangling_names_found(self):
+        print("extract: dotted names left in a deck for the flat cell dangle")
+        self.assertEqual(extract.dangling(self.DECK, FLAT), ["xota.cm", "xota.xp"])
+
+    def test_hierarchical_names_resolved(self):
+        print("extract: dotted names resolve through the ota1 instance of the schematic")
+        self.assertEqual(extract.dangling("v(x1.xota.cm) v(x1.sump)", NETLIST), [])
+        self.assertEqual(extract.dangling("v(x1.xota.nothere) v(x1.bogus)", NETLIST), ["bogus", "xota.nothere"])
+
     def test_missing_integrator_fails(self):
         print("extract: a netlist without integrator1 fails")
         with self.assertRaises(ExtractError):

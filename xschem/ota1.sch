@@ -47,7 +47,7 @@ C {lab_pin.sym} 460 0 0 0 {name=l32 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 500 30 0 1 {name=l33 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 500 0 0 1 {name=l34 sig_type=std_logic lab=vdda}
 T {2.5 uA into the booster reference} 440 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 260 0 0 {name=RREF w=1u l=300u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 260 0 0 {name=RREF w=1u l=28.86u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 480 230 0 0 {name=l35 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 480 290 0 0 {name=l36 sig_type=std_logic lab=vssa}
 T {78 kOhm, folding nodes at about 0.2 V} 440 308 0 0 0.2 0.2 {}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 700 0 0 0 {name=l38 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 740 30 0 1 {name=l39 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 740 0 0 1 {name=l40 sig_type=std_logic lab=vdda}
 T {replica of the PMOS cascode density} 680 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=RCP w=1u l=300u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=RCP w=1u l=28.86u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 720 230 0 0 {name=l41 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 720 290 0 0 {name=l42 sig_type=std_logic lab=vcp}
 T {0.19 V across the top sources} 680 308 0 0 0.2 0.2 {}
