@@ -10,7 +10,7 @@ CELLS = integrator1 integrator2 comparator bias clock_driver
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlist cosim test convert clean layout picture
+.PHONY: all netlist cosim test convert clean layout picture extract
 
 all: netlist cosim
 
@@ -68,3 +68,12 @@ picture: doc/integrator1_layout.png
 
 doc/integrator1_layout.png: $(LAYOUT_GDS) layout/render.py
 	$(KLAYOUT) -r layout/render.py -rd gds=$(LAYOUT_GDS) -rd png=$@
+
+# Extracted integrator1, for the tests that read it
+EXTRACTED = build/extracted/integrator1.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_GDS) build/netlist/integrator1.spice
+	signoff extract signoff/integrator1.toml integrator1
+	@grep -q '^\.subckt integrator1\b' $@ || { echo "no extracted integrator1 in $@"; exit 1; }

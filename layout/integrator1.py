@@ -96,22 +96,21 @@ N_SIDE = [
 PHASES = ["stop", "rst", "rstb", "tre", "treb", "sin", "sinb", "sinx", "sinxb",
           "sref", "srefb", "srefx", "srefxb", "trl", "trlb"]
 LANES = ["inp", "inn", "refp", "refn", "vcmi", "o1p", "o1n", "tpp", "tpn", "sump", "sumn",
-         "vssa", "bpp", "bpn"]
+         "bpp", "bpn"]
 
+# every transistor lies on its side with its gate contact on the left; the lanes run on
+# Metal4 over the devices and the two bars that collect its nets sit right of them
 CHANNEL_X = 0.4
-RING_X = CHANNEL_X + PITCH * len(PHASES) + 0.3
-NMOS_X = RING_X + 1.9
-GAP_X = NMOS_X + 4.0
-B_BAR_X = GAP_X + 0.35
-A_BAR_X = GAP_X + 0.95
-NWELL_X = GAP_X + 0.5
-PMOS_X = GAP_X + 2.2
-PMOS_END = PMOS_X + 6.0
-NWELL_END = PMOS_END + 1.8
-RING_END = NWELL_END + 1.2
-LANE_X = RING_END + 1.3
+RING_X = CHANNEL_X + PITCH * (len(PHASES) - 1) + 0.45
+DEVICE_X = RING_X + 1.6
+LANE_X = DEVICE_X + 0.6
 LANE = {name: LANE_X + PITCH * i for i, name in enumerate(LANES)}
-ARRAY_X = LANE_X + PITCH * len(LANES) + 2.6
+B_BAR_X = LANE_X + PITCH * (len(LANES) - 1) + 0.6
+A_BAR_X = B_BAR_X + 0.6
+NWELL_X = DEVICE_X - 0.4
+NWELL_END = A_BAR_X + 1.1
+RING_END = NWELL_END + 1.2
+ARRAY_X = RING_END + 0.5
 
 
 def ring(drawing, x1, y1, x2, y2, width, tap_p, sides_drawn="lrtb"):
@@ -137,51 +136,35 @@ def ring(drawing, x1, y1, x2, y2, width, tap_p, sides_drawn="lrtb"):
                 drawing.cut(CONT, a + width + 0.4 + 0.4 * i, (b + d) / 2, 0.16)
 
 
-def switch_row(drawing, spec, y0, reach):
-    # place one switch, join its two devices and run its wires to the lanes
-    name, nsize, psize, ngate, pgate, outer, middle = spec
-    w, l, ng = nsize
-    nmos = drawing.layout.create_cell("nmos", "SG13_dev", {"w": w, "l": l, "ng": ng})
+def device_row(drawing, kind, size, phase, outer, middle, y0, reach=None):
+    # place one transistor and run its nets to the lanes; without reach only measure it
+    w, l, ng = size
+    device = drawing.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
     width = float(w[:-1]) / int(ng)
-    ntrans = pya.Trans(1, False, um(NMOS_X + width), um(y0))
-    drawing.cell.insert(pya.CellInstArray(nmos.cell_index(), ntrans))
-    strips = sorted(drawing.shapes_of(nmos, M1, ntrans), key=lambda b: b[1])
+    trans = pya.Trans(1, False, um(DEVICE_X + width), um(y0))
+    strips = sorted(drawing.shapes_of(device, M1, trans), key=lambda b: b[1])
     strips = [s for s in strips if s[2] - s[0] > 0.5]
-    fingers = drawing.shapes_of(nmos, GATPOLY, ntrans)
-    top = max(b[3] for b in drawing.shapes_of(nmos, ACTIV, ntrans))
-    centers = [(s[1] + s[3]) / 2 for s in strips]
-    pstrips = []
-    if psize:
-        w, l, ng = psize
-        pmos = drawing.layout.create_cell("pmos", "SG13_dev", {"w": w, "l": l, "ng": ng})
-        pwidth = float(w[:-1]) / int(ng)
-        ptrans = pya.Trans(1, False, um(PMOS_X + pwidth), um(y0))
-        drawing.cell.insert(pya.CellInstArray(pmos.cell_index(), ptrans))
-        pstrips = sorted(drawing.shapes_of(pmos, M1, ptrans), key=lambda b: b[1])
-        pstrips = [s for s in pstrips if s[2] - s[0] > 0.5]
-        pfingers = drawing.shapes_of(pmos, GATPOLY, ptrans)
-        top = max(top, max(b[3] for b in drawing.shapes_of(pmos, ACTIV, ptrans)))
-        pend = PMOS_X + pwidth
-    all_centers = sorted(set(round((s[1] + s[3]) / 2, 3) for s in strips + pstrips))
+    fingers = drawing.shapes_of(device, GATPOLY, trans)
+    top = max(b[3] for b in drawing.shapes_of(device, ACTIV, trans))
+    centers = sorted(set(round((s[1] + s[3]) / 2, 3) for s in strips))
+    outer_y = centers[0::2]
+    middle_y = centers[1]
+    track_outer = outer_y[0]
+    track_middle = max(middle_y, track_outer + 0.55)
+    top = max(top, track_middle + 0.13)
+    if reach is None:
+        return top
+    drawing.cell.insert(pya.CellInstArray(device.cell_index(), trans))
 
-    # join the strips across the gap
-    nend = NMOS_X + width
-    for s, c in zip(strips, centers):
-        drawing.box(M1, nend - 0.2, s[1], (PMOS_X + 0.2) if psize else A_BAR_X + 0.2, s[3])
-    for s in pstrips:
-        c = (s[1] + s[3]) / 2
-        if all(abs(c - d) > 0.01 for d in centers):
-            drawing.box(M1, A_BAR_X - 0.2, s[1], PMOS_X + 0.2, s[3])
+    # strips out to the bars
+    for s in strips:
+        drawing.box(M1, DEVICE_X + width - 0.2, s[1], A_BAR_X + 0.2, s[3])
 
     # tie the outer strips on Metal2 and bring both nets up to Metal3
-    outer_y = [c for i, c in enumerate(all_centers) if i % 2 == 0]
-    middle_y = all_centers[1]
     for c in outer_y:
         drawing.box(M1, A_BAR_X - 0.145, c - 0.145, A_BAR_X + 0.145, c + 0.145)
         drawing.cut(VIA1, A_BAR_X, c, 0.19)
     drawing.vwire(M2, A_BAR_X, min(outer_y), max(max(outer_y), min(outer_y) + 0.2), 0.29)
-    track_outer = outer_y[0]
-    track_middle = max(middle_y, track_outer + 0.55)
     drawing.box(M1, B_BAR_X - 0.145, middle_y - 0.145, B_BAR_X + 0.145, middle_y + 0.145)
     drawing.cut(VIA1, B_BAR_X, middle_y, 0.19)
     drawing.vwire(M2, B_BAR_X, middle_y - 0.1, track_middle + 0.1, 0.29)
@@ -192,16 +175,11 @@ def switch_row(drawing, spec, y0, reach):
         reach.setdefault(net, []).append(y)
         TRACKS.append(y)
 
-    # gate contacts and phase stubs
+    # gate contact and phase stub
     gate_y = (min(f[1] for f in fingers) + max(f[3] for f in fingers)) / 2
-    gate(drawing, NMOS_X - 0.62, NMOS_X - 0.18, fingers, gate_y)
-    phase_stub(drawing, ngate, NMOS_X - 0.4, gate_y)
-    if psize:
-        stub_y = top + 0.45
-        gate(drawing, pend + 0.18, pend + 0.62, pfingers, stub_y)
-        phase_stub(drawing, pgate, pend + 0.4, stub_y)
-        top = stub_y + 0.3
-    return max(top, track_middle + 0.13)
+    gate(drawing, DEVICE_X - 0.62, DEVICE_X - 0.18, fingers, gate_y)
+    phase_stub(drawing, phase, DEVICE_X - 0.4, gate_y)
+    return top
 
 
 PHASE_REACH = {}
@@ -227,24 +205,49 @@ def phase_stub(drawing, phase, x, y):
     PHASE_REACH[phase] = max(PHASE_REACH.get(phase, 0), y)
 
 
-def draw_switches(drawing, reach):
-    y = AXIS + 0.6
-    for spec in reversed(P_SIDE):
-        y = switch_row(drawing, spec, y, reach) + 0.55
-    column_top = y
-    y = AXIS - 0.6
-    for spec in N_SIDE:
-        base = y - (3.1 if spec[1][0] == "6u" else 2.35 if spec[1][0] == "4u" else 1.4)
-        switch_row(drawing, spec, base, reach)
+def devices(side, kind):
+    # (kind, size, phase, outer, middle) of one side's transistors of one kind
+    rows = []
+    for name, nsize, psize, ngate, pgate, outer, middle in side:
+        if kind == "nmos":
+            rows.append(("nmos", nsize, ngate, outer, middle))
+        elif psize:
+            rows.append(("pmos", psize, pgate, outer, middle))
+    return rows
+
+
+def stack_up(drawing, rows, y, reach):
+    for row in rows:
+        y = device_row(drawing, *row, y, reach) + 0.55
+    return y
+
+
+def stack_down(drawing, rows, y, reach):
+    for row in rows:
+        base = y - device_row(drawing, *row, 0.0)
+        device_row(drawing, *row, base, reach)
         y = base - 0.55
-    column_bottom = y
+    return y
+
+
+def draw_switches(drawing, reach):
+    # PMOS next to the axis in one n-well, NMOS beyond it on either side
+    p_side = list(reversed(P_SIDE))
+    well_top = stack_up(drawing, devices(p_side, "pmos"), AXIS + 0.6, reach)
+    well_bottom = stack_down(drawing, devices(N_SIDE, "pmos"), AXIS - 0.6, reach)
+    column_top = stack_up(drawing, devices(p_side, "nmos"), well_top + 1.42, reach)
+    column_bottom = stack_down(drawing, devices(N_SIDE, "nmos"), well_bottom - 1.42, reach)
+
+    # one pSD over each PMOS stack, so the rows leave no notch between them
+    for low, high in ((AXIS + 0.6, well_top - 0.55), (well_bottom + 0.55, AXIS - 0.6)):
+        drawing.box(PSD, DEVICE_X - 0.3, low - 0.18, DEVICE_X + 6.3, high + 0.18)
 
     # wells and tap rings
-    drawing.box(NWELL, NWELL_X, column_bottom - 0.4, NWELL_END, column_top + 0.4)
-    ring(drawing, NWELL_X + 0.3, column_bottom - 0.1, NWELL_END - 0.3, column_top + 0.1, 0.42,
+    drawing.box(NWELL, NWELL_X, well_bottom - 0.82, NWELL_END, well_top + 0.82)
+    ring(drawing, NWELL_X + 0.3, well_bottom - 0.52, NWELL_END - 0.3, well_top + 0.52, 0.42,
          False, "rtb")
     ring(drawing, RING_X, column_bottom - 1.6, RING_END, column_top + 1.6, 0.6, True)
-    return column_bottom, column_top
+    return column_bottom, well_bottom - 0.31
 
 
 # Capacitor array
@@ -325,13 +328,12 @@ def draw_array(drawing, reach, right):
                 drawing.cut(VIA3, LANE[net], ty, 0.19)
                 reach.setdefault(net, []).append(ty)
                 continue
-            start = LANE["vssa"] if net == "vssa" else first_x
+            start = RING_END - 0.3 if net == "vssa" else first_x
             drawing.hwire(M3, start, right[net], ty)
             drawing.cut(VIA3, right[net], ty, 0.19)
             right.setdefault(net + "_y", []).append(ty)
             if net == "vssa":
-                drawing.cut(VIA3, LANE["vssa"], ty, 0.19)
-                reach.setdefault(net, []).append(ty)
+                drawing.via(start, ty, M1, M3)
 
     # top plates out along the row gaps
     for net, ly, first, last, column, row in TM1_LANES:
@@ -393,33 +395,25 @@ def build(out):
     reach = {}
 
     # place the lanes between the array and ota1
-    array_right = ARRAY_X + 3 * COLUMN_PITCH + UNIT + 1.2
+    array_right = ARRAY_X + 0.6 + 3 * COLUMN_PITCH + UNIT
     right_names = ["sump", "sumn", "c1p", "c1n", "vssa"]
-    right = {name: array_right + 2.6 + PITCH * i for i, name in enumerate(right_names)}
+    right = {name: array_right + 1.3 + PITCH * i for i, name in enumerate(right_names)}
 
-    bottom, top_y = draw_switches(drawing, reach)
+    bottom, vdda_y = draw_switches(drawing, reach)
     draw_array(drawing, reach, right)
 
-    # vssa from the lanes onto the substrate ring
-    ring_x = RING_END - 0.3
-    for y in (top_y + 1.3, bottom - 1.3):
-        drawing.hwire(M3, ring_x, LANE["vssa"], y)
-        drawing.via(ring_x, y, M1, M3)
-        drawing.cut(VIA3, LANE["vssa"], y, 0.19)
-        reach["vssa"].append(y)
-
     # outputs and the n-well supply under the array on Metal2
-    span_right = right["vssa"] + 1.5
+    span_right = right["vssa"] + 0.5
     o_y = {"o1p": AXIS + 0.2, "o1n": AXIS - 0.5}
     for net, y in o_y.items():
         drawing.hwire(M2, LANE[net], span_right, y)
         drawing.via(LANE[net], y, M2, M4)
         reach.setdefault(net, []).append(y)
         drawing.label(M2, span_right - 0.2, y, net)
-    vdda_y = bottom + 0.11
-    drawing.hwire(M2, PMOS_X + 1.0, span_right, vdda_y)
-    drawing.cut(VIA1, PMOS_X + 1.0, vdda_y, 0.19)
-    drawing.label(M2, span_right - 0.2, vdda_y, "vdda")
+    vdda_x = span_right + 0.6
+    drawing.hwire(M2, DEVICE_X + 1.0, vdda_x, vdda_y)
+    drawing.cut(VIA1, DEVICE_X + 1.0, vdda_y, 0.19)
+    drawing.label(M2, vdda_x - 0.2, vdda_y, "vdda")
 
     # left lanes
     for net in LANES:
@@ -430,8 +424,7 @@ def build(out):
         if net in ("inp", "inn", "refp", "refn", "vcmi"):
             high = max(high, low + 1.0)
         drawing.vwire(M4, LANE[net], low, high)
-        if net != "vssa":
-            drawing.label(M4, LANE[net], low, net)
+        drawing.label(M4, LANE[net], low, net)
 
     # right lanes
     for net in right_names:
@@ -459,23 +452,34 @@ def build(out):
         print("integrator1: no layout/ota1.py yet, drawing the array and switches alone")
     if draw_ota1:
         ota, pins = draw_ota1(layout)
-        ota_x = span_right + 2.0
+        ota_x = span_right + 1.5
         top.insert(pya.CellInstArray(ota.cell_index(), pya.Trans(um(ota_x), um(AXIS - 48.0))))
-        starts = {"sump": (right["sump"], "inn"), "sumn": (right["sumn"], "inp"),
-                  "vssa": (right["vssa"], "vssa"), "o1p": (span_right, "outp"),
-                  "o1n": (span_right, "outn"), "vdda": (span_right, "vdda")}
-        heights = {"o1p": o_y["o1p"], "o1n": o_y["o1n"], "vdda": vdda_y}
-        for net, (x, pin) in starts.items():
-            layer, datatype, box = pins[pin]
-            px = ota_x + box.center().x / 1000
-            py = AXIS - 48.0 + box.center().y / 1000
-            if net in heights:
-                drawing.via(x, heights[net], M2, M4)
-            drawing.vwire(M4, x, heights.get(net, py), py)
+
+        def pin_at(name):
+            layer, datatype, box = pins[name]
+            return ((layer, datatype), ota_x + box.center().x / 1000,
+                    AXIS - 48.0 + box.center().y / 1000)
+
+        # summing nodes and vssa straight across on Metal3; vssa keeps above the outputs' vias
+        for net, name, shift in (("sump", "inn", 0.0), ("sumn", "inp", 0.0), ("vssa", "vssa", 0.95)):
+            layer, px, py = pin_at(name)
+            drawing.hwire(M3, right[net], px, py + shift)
+            drawing.cut(VIA3, right[net], py + shift, 0.19)
+            if layer == M4:
+                drawing.cut(VIA3, px, py + shift, 0.19)
+
+        # outputs and vdda along Metal4 to their pin heights
+        for net, name, x, y in (("o1p", "outp", span_right, o_y["o1p"]),
+                                ("o1n", "outn", span_right, o_y["o1n"]),
+                                ("vdda", "vdda", vdda_x, vdda_y)):
+            layer, px, py = pin_at(name)
+            drawing.via(x, y, M2, M4)
+            drawing.vwire(M4, x, y, py)
             drawing.hwire(M3, x, px, py)
             drawing.cut(VIA3, x, py, 0.19)
-            if (layer, datatype) == M4:
+            if layer == M4:
                 drawing.cut(VIA3, px, py, 0.19)
+
         names = {"outp": "o1p", "outn": "o1n", "inp": "sumn", "inn": "sump"}
         for pin, (layer, datatype, box) in pins.items():
             if pin in ("cm", "ap", "an", "bp", "bn", "xp", "xn"):

@@ -24,10 +24,10 @@ for (layer, datatype), color in LAYERS.items():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
 
-# keep the picture about 800 px wide
-box = view.box()
+# keep the picture about 800 px wide, framed on the cell itself
+box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+view.zoom_box(box)
 width = 800
 height = int(width * box.height() / box.width())
 view.save_image(png, width, height)
