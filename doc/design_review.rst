@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of snipe-tally was reviewed before any circuit existed, and again after the ready change. Each finding below is a failing case worked by hand or with a behavioural calculation on the conversion equations. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan of snipe-tally was reviewed before any circuit existed, again after the ready change, and once more before the layout, the model's parameter sources and the serial scaler were built (rows 20 to 22). Each finding below is a failing case worked by hand or with a behavioural calculation on the conversion equations. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,18 @@ The plan of snipe-tally was reviewed before any circuit existed, and again after
      - broke codes_typical (3 LSB at +0.5 VR) and codes_corners (7 LSB at slow)
      - Each top plate samples through a single NMOS 1/0.13, small enough to leave under 0.08% at tt, ss and ff and still settle Cs1 in the one reference slot at ss.
      - convert at +0.5 VR and -0.75 VR, which read the code error directly; codes_typical and codes_corners 0 LSB at all three inputs at tt, slow and fast (the whole `signoff run` of `.ci/run` on a clean clone of commit 27e4b8d, schematic)
+   * - 20
+     - The decks that a command writes (the model's ota1_loop runs, noise, convert) reached nets inside ota1 as ``x1.xota.cm``. In the extracted integrator1 that net is ``x1.xota_cm``, and only plain decks get the name rewritten, so the DC memory of the model's loop deck would attach to new, dangling nodes.
+     - breaks codes_typical, codes_corners, codes_mismatch, active_current, model_agreement and model_inl once integrator1 is extracted
+     - Every deck that a command writes takes the extracted names when integrator1 is flat in the netlist, and the model and noise benches refuse a deck that reaches a net that integrator1 does not have.
+     - ``tests/test_extracted.py`` runs the model's ota1_loop deck on the extracted integrator1 at tt and checks its nets; the model, noise and convert benches with integrator1 extracted
+   * - 21
+     - The noise bench read each capacitor inside the kit's cap_cmim by instance name and weighted Ci1 as two halves. With two units a Cs1 and four a Ci1, and with the devices renumbered by extraction, the sensed nodes would float.
+     - loses input_noise (a stretch row) and the noise figure of the documentation
+     - The noise bench and the model read across integrator1's own nets (tpp to bpp, sump to c1p and their n-side twins), which keep their names. A noiseless 100 GHz low-pass takes out the flat noise of the series resistance inside each cap_cmim, which is not stored charge.
+     - noise with integrator1 extracted, which prints its figure for each phase; ``tests/test_model.py`` finds the capacitors of renamed units by their plates
+   * - 22
+     - A serial scaler cannot bring the sequencer to 800 cells and a 120 by 120 um core, because the flip-flops alone take about 5,000 um².
+     - misses the plan's budget, and a core cut to fit breaks placement, routing and the flow rows
+     - The budget is at most 1,200 routed cells and a core of at most 145 by 145 um, and the scaler takes a fixed number of clocks.
+     - not built yet: the sequencer still scales in one clock, so the flow rows cover today's one-clock scaler only

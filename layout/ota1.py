@@ -281,11 +281,11 @@ def bias_column(f, n):
         f.vw("m3", 7.13, 28.2, 33.0)
         f.via(7.13, 33.0, "m3", "m4")
         f.hw("m4", 33.0, 7.13, 47.0)
-        replica = Mos(f, "pmos", 8, 2, 2, 12.6, 28.0)
+        replica = Mos(f, "pmos", 4, 2, 2, 12.6, 28.0)
         replica.gate()
         replica.strap([1], 0, extend=(21.5,))
         replica.strap(even(2), 1, extend=(1.5,))
-        f.via(1.5, 31.8, "m1", "m2")
+        f.via(1.5, 29.8, "m1", "m2")
         f.box("m2", 15.0, 27.52, 15.26, 28.2)
         f.via(21.5, 28.2, "m2", "m3")
     else:

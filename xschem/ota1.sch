@@ -51,16 +51,16 @@ C {sg13g2_pr/rppd.sym} 480 260 0 0 {name=RREF w=1u l=28.86u model=rppd body=vssa
 C {lab_pin.sym} 480 230 0 0 {name=l35 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 480 290 0 0 {name=l36 sig_type=std_logic lab=vssa}
 T {78 kOhm, folding nodes at about 0.2 V} 440 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MPCD w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MPCD w=4u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l37 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 700 0 0 0 {name=l38 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 740 30 0 1 {name=l39 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 740 0 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {replica of the PMOS cascode density} 680 48 0 0 0.2 0.2 {}
+T {twice the PMOS cascode density, so the top sources keep their headroom when hot} 680 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=RCP w=1u l=28.86u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 720 230 0 0 {name=l41 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 720 290 0 0 {name=l42 sig_type=std_logic lab=vcp}
-T {0.19 V across the top sources} 680 308 0 0 0.2 0.2 {}
+T {0.23 V across the top sources at tt} 680 308 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNCP w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 1 {name=l43 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 700 520 0 0 {name=l44 sig_type=std_logic lab=vbn}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1700 230 0 1 {name=l67 sig_type=std_logic lab=tpp}
 C {lab_pin.sym} 1660 260 0 0 {name=l68 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1700 290 0 1 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1700 260 0 1 {name=l70 sig_type=std_logic lab=vdda}
-T {same density as MPCD} 1640 308 0 0 0.2 0.2 {}
+T {half the density of MPCD} 1640 308 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=MPCASN w=24u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l71 sig_type=std_logic lab=tpn}
 C {lab_pin.sym} 1900 260 0 0 {name=l72 sig_type=std_logic lab=vcp}
