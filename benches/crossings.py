@@ -144,13 +144,13 @@ def write_doc(path, corners, benches, results, rows, started, commit, changed):
     netlist_notes = {run["netlists"] for run in results.values() if run["netlists"]}
     integrator1 = [note for note in netlist_notes if "integrator1" in note]
     if integrator1 and all(note.startswith("Schematic of") for note in integrator1):
-        source = "integrator1 was simulated from its schematic, because it is not drawn yet."
-    elif integrator1:
-        source = "integrator1 was simulated from its extracted layout."
+        source = "integrator1 was simulated from its schematic."
+    elif netlist_notes and not integrator1:
+        source = "integrator1 was simulated from its extracted layout, because no run named it among its schematics."
     else:
         source = "No run reported how integrator1 was simulated."
     if netlist_notes and all(note.startswith("Schematic of") for note in netlist_notes):
-        source += " Every other block was simulated from its schematic too."
+        source += " Every other block was simulated from its schematic."
     state = f"commit {commit}"
     if changed:
         state += " with uncommitted changes in " + ", ".join(changed)

@@ -45,8 +45,6 @@ xcompare_b vdda vssa strobe_e o2p o2n b b_b comparator
 * Estimated wire loads
 cwire_o1p o1p vssa 20f
 cwire_o1n o1n vssa 20f
-cwire_c1p c1p vssa 10f
-cwire_c1n c1n vssa 10f
 cwire_o2p o2p vssa 15f
 cwire_o2n o2n vssa 15f
 cwire_vcmi vcmi vssa 60f
