@@ -96,7 +96,7 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
      - The booster loop was to be broken at a net inside the drawn integrator1.
      - a check that cannot run on the extracted cell
      - Each booster output and the cascode gate it drives are separate pins of integrator1, joined in the analog top.
-     - ota1_loop's booster_pm_deg on the schematic; the extracted cell is not drawn yet
+     - ota1_loop's booster_pm_deg on the extracted integrator1 at every corner and over five mismatch samples (the whole `.ci/run` on a clean clone of commit e5ffcbb)
    * - 18
      - A proxy converter of 391 MOSFETs took 27 minutes a run, and its StrongARM stopped with a too small time step at ff and 105 C.
      - eats the CI time aim, and a corner row cannot run

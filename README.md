@@ -59,7 +59,7 @@ integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and
 | Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | | |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | | |
 
-The drawn integrator1 is 147.6 by 94.7 um (13,973 um²) and its extraction adds 1,208 fF of wiring and plate-to-substrate capacitance in all (signoff run of signoff/integrator1.toml in the same `.ci/run`). About 65 fF of it lies on each summing node and about 100 fF on each output with its Ci1 plates, which lowers ota1's loop unity gain below the plan's budget; the transfer still settles within its window, and `doc/failures/ota1_loop_bandwidth_extracted.rst` gives the figures. The cell passes the kit's KLayout DRC with no errors and matches its schematic in LVS, and the planted layout fault (one Ci1p unit's bottom plate joined to c1n) makes LVS fail.
+The drawn integrator1 is 147.6 by 94.7 um (13,973 um²) and its extraction adds 1,208 fF of wiring and plate-to-substrate capacitance in all (signoff run of signoff/integrator1.toml in the same `.ci/run`). About 65 fF of it lies on each summing node and about 100 fF on each output with its Ci1 plates, which lowers ota1's loop unity gain below the plan's budget; the transfer still settles within its window, and `doc/failures/ota1_loop_bandwidth_extracted.rst` gives the figures. The cell passes the kit's KLayout DRC with no errors and matches its schematic in LVS, and the planted layout fault (one Ci1p unit's bottom plate joined to c1n) makes LVS fail. The capacitor array is the plan's 4 by 4 common-centroid array and the input pair is interdigitated, but ota1's current sources, cascodes and boosters are drawn as pairs mirrored about the horizontal axis rather than side by side or interleaved, so a vertical gradient reaches them as an offset, which the two halves of each conversion cancel.
 
 ![integrator1](doc/integrator1_layout.png)
 
