@@ -52,14 +52,20 @@ def spice_number(text):
     return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
 
 
-def subcircuits(text):
-    """Instance lines of each subcircuit, with continuation lines joined."""
+def joined_lines(text):
+    """The netlist's lines, with continuation lines joined to the line above."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit, with continuation lines joined."""
+    lines = joined_lines(text)
     blocks, current = {}, None
     for line in lines:
         words = line.split()
@@ -137,27 +143,17 @@ def flat(netlist_text, cell="integrator1", child="ota1"):
 
 def nets(netlist_text, cell):
     """Every net of a subcircuit: its ports and the nodes of its instances."""
-    lines = []
-    for line in netlist_text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, inside = set(), False
-    for line in lines:
-        words = [word.lower() for word in line.split() if "=" not in word]
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt" and len(words) > 1:
-            inside = words[1] == cell
-            if inside:
-                found.update(words[2:])
-        elif words[0].startswith(".ends"):
-            inside = False
-        elif inside:
-            found.update(words[1:-1] if words[0].startswith("x") else words[1:])
-    if not found:
+    blocks = subcircuits(netlist_text)
+    if cell not in blocks:
         raise ExtractError(f"the netlist has no subcircuit {cell}")
+    found = set()
+    for line in joined_lines(netlist_text):
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == cell:
+            found.update(word for word in words[2:] if "=" not in word)
+    for words in blocks[cell]:
+        nodes = [word.lower() for word in words if "=" not in word]
+        found.update(nodes[1:-1] if nodes[0].startswith("x") else nodes[1:])
     return found
 
 
