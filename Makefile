@@ -33,11 +33,12 @@ COSIM = build/cosim/sequencer_cosim.so
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.v
+$(COSIM): rtl/sequencer.sv rtl/scaler.sv rtl/sequencer_cosim.v
 	@rm -rf build/cosim && mkdir -p build/cosim
 	cp rtl/sequencer.sv build/cosim/sequencer.v
+	cp rtl/scaler.sv build/cosim/scaler.v
 	cp rtl/sequencer_cosim.v build/cosim/sequencer_cosim.v
-	cd build/cosim && ngspice vlnggen -- -j 8 --top-module sequencer_cosim sequencer_cosim.v sequencer.v > vlnggen.log 2>&1
+	cd build/cosim && ngspice vlnggen -- -j 8 --top-module sequencer_cosim sequencer_cosim.v sequencer.v scaler.v > vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen built no $@; see build/cosim/vlnggen.log"; exit 1; }
 
 # Tests of the project's own code

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer reset test and model testbench in Icarus"""
+"""Sequencer reset test, model testbench and scaler test in Icarus"""
 
 import os
 import re
@@ -8,11 +8,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SEQUENCER = ROOT / "rtl" / "sequencer.sv"
+SCALER = ROOT / "rtl" / "scaler.sv"
+SEQUENCER = [ROOT / "rtl" / "sequencer.sv", SCALER]
 BENCHES = {
-    "reset test": ([SEQUENCER, ROOT / "benches" / "logic" / "sequencer_reset_tb.sv"], ["reset_failures", "unknown_outputs"]),
-    "model testbench": ([SEQUENCER, ROOT / "model" / "snipe_tally_model.sv", ROOT / "benches" / "logic" / "sequencer_model_tb.sv"],
+    "reset test": ([*SEQUENCER, ROOT / "benches" / "logic" / "sequencer_reset_tb.sv"], ["reset_failures", "unknown_outputs"]),
+    "model testbench": ([*SEQUENCER, ROOT / "model" / "snipe_tally_model.sv", ROOT / "benches" / "logic" / "sequencer_model_tb.sv"],
                         ["failures"]),
+    "scaler test": ([SCALER, ROOT / "benches" / "logic" / "scaler_tb.sv"], ["scaler_failures"]),
 }
 
 
@@ -54,6 +56,9 @@ def main():
     except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
+
+    # Count every wrong code of the scaler as a failed check of the bench
+    figures["failures"] += figures["scaler_failures"]
 
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -107,7 +107,12 @@ def decode(a_bits, b_bits, residue):
         triangle.append(total)
         rectangle.append(sum(b_bits[half][1:]))
     count = (triangle[0] - triangle[1]) + 2 * (rectangle[0] - rectangle[1]) - residue
-    return count, saturate(round_half_away(1024 * count / 2701))
+    return count, scale(count)
+
+
+def scale(count):
+    """Code of a raw count, as the sequencer's scaler gives it."""
+    return saturate(round_half_away(1024 * count / 2701))
 
 
 def round_half_away(value):

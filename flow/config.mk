@@ -4,7 +4,7 @@ export PLATFORM = ihp-sg13g2
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/sequencer.sv)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/sequencer.sv $(FLOW_DIR)/../rtl/scaler.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

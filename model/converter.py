@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "snipe_tally_model.sv",
+SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "scaler.sv", ROOT / "model" / "snipe_tally_model.sv",
            ROOT / "model" / "snipe_tally_model_tb.sv"]
 TOP = "snipe_tally_model_tb"
 

@@ -36,12 +36,6 @@ module sequencer (
   localparam int LAST_PERIOD = 73;
   localparam int LAST_COUNTED_A = 72;
 
-  // Rounding constants: round(1024 N / 2701) = (|N| * SCALE + OFFSET) >> SHIFT for |N| < 8192,
-  // exact because 1024 N / 2701 never lies within 1/5402 of a half.
-  localparam int SHIFT = 26;
-  localparam longint SCALE = 64'd25441755;   // ceil(1024 * 2^26 / 2701)
-  localparam longint OFFSET = 64'd33541877;  // 2^26 * 1350 / 2701, rounded down
-
   typedef enum logic [1:0] {WAKE, IDLE, CONVERT, RESIDUE} state_t;
 
   // Reset synchroniser
@@ -82,22 +76,24 @@ module sequencer (
   logic signed [7:0] running_sum, running_sum_next;
   logic signed [14:0] triangle, triangle_next;
   logic signed [9:0] rectangle, rectangle_next;
-  logic [12:0] code_next;
   logic done_next;
 
   wire signed [7:0] sum_after = running_sum + (a ? 8'sd1 : -8'sd1);
 
-  // Code from the raw count
-  function automatic logic [12:0] scale_code(input logic signed [15:0] count);
-    logic [15:0] magnitude;
-    longint unsigned product;
-    logic [12:0] result;
-    magnitude = count[15] ? 16'(-count) : 16'(count);
-    product = (64'(magnitude) * SCALE + OFFSET) >> SHIFT;
-    if (product > 64'd4095) product = count[15] ? 64'd4096 : 64'd4095;
-    result = 13'(product);
-    return count[15] ? 13'(-result) : result;
-  endfunction
+  // Scale the raw count to the code
+  // The scaler loads the count on the residue's second slot and writes the code on the edge
+  // that raises done, so its valid output is left open.
+  wire signed [15:0] count = 16'(triangle) + 16'(rectangle) + 16'(rectangle) + (b ? -16'sd1 : 16'sd1);
+  wire publish = state == RESIDUE && slot == 3'd1;
+
+  scaler code_scaler (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .load    (publish),
+    .count   (count),
+    .code    (code),
+    .valid   ()
+  );
 
   // Next state
   always_comb begin
@@ -112,7 +108,6 @@ module sequencer (
     running_sum_next = running_sum;
     triangle_next = triangle;
     rectangle_next = rectangle;
-    code_next = code;
     done_next = done;
 
     case (state)
@@ -168,7 +163,6 @@ module sequencer (
 
         // Take the residue sign on the second slot and publish the code
         if (slot == 3'd1) begin
-          code_next = scale_code(16'(triangle) + 16'(rectangle) + 16'(rectangle) + (b ? -16'sd1 : 16'sd1));
           done_next = 1'b1;
           state_next = IDLE;
         end
@@ -191,7 +185,6 @@ module sequencer (
       running_sum <= '0;
       triangle <= '0;
       rectangle <= '0;
-      code <= '0;
       done <= 1'b0;
     end else begin
       state <= state_next;
@@ -205,7 +198,6 @@ module sequencer (
       running_sum <= running_sum_next;
       triangle <= triangle_next;
       rectangle <= rectangle_next;
-      code <= code_next;
       done <= done_next;
     end
   end

@@ -155,6 +155,15 @@ class DecodeTests(unittest.TestCase):
         self.assertEqual(measure.round_half_away(2.5), 3)
         self.assertEqual(measure.round_half_away(-2.5), -3)
 
+    def test_scale_rounds_every_count_exactly(self):
+        # Compare with integer rounding half away from zero, over the whole 16-bit count
+        for count in range(-32768, 32768):
+            rounded = (2048 * abs(count) + 2701) // 5402
+            expected = max(-4096, min(4095, rounded if count >= 0 else -rounded))
+            self.assertEqual(measure.scale(count), expected, f"count {count}")
+        self.assertEqual(measure.scale(-4037), -1531)
+        self.assertEqual(measure.scale(608), 231)
+
     def test_short_half_fails(self):
         with self.assertRaises(MeasureError):
             measure.decode([[1] * 72, [1] * 73], [[0] + [1] * 73] * 2, 1)

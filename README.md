@@ -55,7 +55,7 @@ integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and
 | Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | | |
 | Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.46 LSB | 0.45 LSB | 0.48 LSB | extracted | 0.48, 0.47, 0.50 LSB (commit 27e4b8d) |
 | Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | | |
-| Sequencer bench around the model, failed checks (logic_bench) | 0 | 0 | | | | |
+| Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | | |
 | Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | | |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | | |
 
@@ -113,7 +113,7 @@ Draw integrator1 and render its picture:
 | xschem/ | one schematic and symbol for each leaf block: integrator1 (with ota1), integrator2 (with ota2), comparator, bias, clock_driver |
 | layout/ | the scripts that draw integrator1 and ota1 with the kit's PCells, and the picture renderer |
 | spice/ | the analog top, `snipe_tally_analog.spice`, above the leaves, with the estimated wire loads |
-| rtl/ | the conversion sequencer and its d_cosim wrapper |
+| rtl/ | the conversion sequencer, its code scaler and its d_cosim wrapper |
 | benches/ | ngspice decks, the conversion bench and the measurement code |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossed-corner runs, kept out of CI |
