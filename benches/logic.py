@@ -57,8 +57,8 @@ def main():
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    # Count every wrong code of the scaler as a failed check of the bench
-    figures["failures"] += figures["scaler_failures"]
+    # Count the reset test's failed checks and the scaler's wrong codes as failed checks of the bench
+    figures["failures"] += figures["reset_failures"] + figures["scaler_failures"]
 
     for name, value in figures.items():
         print(f"{name} = {value}")
