@@ -199,13 +199,13 @@ l=45u
 model=rppd
 body=vssa
 spiceprefix=X
-b=5
+b=6
 m=1}
 C {lab_pin.sym} 0 630 0 1 {name=l59 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 0 690 0 1 {name=l60 sig_type=std_logic lab=vcmi_foot}
-T {140 k, PTAT part of vcmi} -60 710 0 0 0.2 0.2 {}
+T {164 k, its rise with temperature cancels Md1's fall} -60 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 660 0 0 {name=Md1
-l=4u
+l=1u
 w=4u
 ng=1
 m=1
@@ -215,7 +215,7 @@ C {lab_pin.sym} 360 630 0 1 {name=l61 sig_type=std_logic lab=vcmi_foot}
 C {lab_pin.sym} 320 660 0 0 {name=l62 sig_type=std_logic lab=vcmi_foot}
 C {lab_pin.sym} 360 690 0 1 {name=l63 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 360 660 0 1 {name=l64 sig_type=std_logic lab=vssa}
-T {CTAT part of vcmi} 280 710 0 0 0.2 0.2 {}
+T {weak inversion, -0.6 mV/K at the core current} 280 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 660 0 0 {name=Ci
 model=cap_cmim
 w=36u
@@ -251,27 +251,27 @@ C {lab_pin.sym} 1380 660 0 1 {name=l74 sig_type=std_logic lab=vdda}
 T {1 uA for vcmo} 1300 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R2
 w=0.5u
-l=70u
+l=49.5u
 model=rppd
 body=vssa
 spiceprefix=X
-b=7
+b=3
 m=1}
 C {lab_pin.sym} 0 850 0 1 {name=l75 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 0 910 0 1 {name=l76 sig_type=std_logic lab=vcmo_foot}
-T {290 k, PTAT part of vcmo} -60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 880 0 0 {name=Md2
-l=4u
-w=4u
+T {103 k, its rise with temperature nearly cancels Md2's fall} -60 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 880 0 0 {name=Md2
+l=0.5u
+w=1u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 360 850 0 1 {name=l77 sig_type=std_logic lab=vcmo_foot}
-C {lab_pin.sym} 320 880 0 0 {name=l78 sig_type=std_logic lab=vcmo_foot}
+C {lab_pin.sym} 320 880 0 0 {name=l78 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 360 910 0 1 {name=l79 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 360 880 0 1 {name=l80 sig_type=std_logic lab=vssa}
-T {CTAT part of vcmo} 280 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 880 0 1 {name=l80 sig_type=std_logic lab=vcmo_foot}
+T {PMOS diode in its own n-well, short for a 0.5 V level} 280 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 880 0 0 {name=Co
 model=cap_cmim
 w=26u
