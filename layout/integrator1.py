@@ -95,8 +95,10 @@ N_SIDE = [
 ]
 PHASES = ["stop", "rst", "rstb", "tre", "treb", "sin", "sinb", "sinx", "sinxb",
           "sref", "srefb", "srefx", "srefxb", "trl", "trlb"]
-LANES = ["inp", "inn", "refp", "refn", "vcmi", "o1p", "o1n", "tpp", "tpn", "sump", "sumn",
-         "bpp", "bpn"]
+# The summing nodes take the left end, each between vssa shields, so that no other net's
+# track runs under them and their own tracks cross every other lane alike.
+LANES = ["vssa", "sump", "vssa", "sumn", "vssa", "inp", "inn", "refp", "refn", "vcmi", "o1p", "o1n",
+         "tpp", "tpn", "bpp", "bpn"]
 
 # every transistor lies on its side with its gate contact on the left; the lanes run on
 # Metal4 over the devices and the two bars that collect its nets sit right of them
@@ -104,7 +106,8 @@ CHANNEL_X = 0.4
 RING_X = CHANNEL_X + PITCH * (len(PHASES) - 1) + 0.45
 DEVICE_X = RING_X + 1.6
 LANE_X = DEVICE_X + 0.6
-LANE = {name: LANE_X + PITCH * i for i, name in enumerate(LANES)}
+LANE = {name: LANE_X + PITCH * i for i, name in enumerate(LANES) if name != "vssa"}
+SHIELDS = [LANE_X + PITCH * i for i, name in enumerate(LANES) if name == "vssa"]
 B_BAR_X = LANE_X + PITCH * (len(LANES) - 1) + 0.6
 A_BAR_X = B_BAR_X + 0.6
 NWELL_X = DEVICE_X - 0.4
@@ -247,7 +250,7 @@ def draw_switches(drawing, reach):
     ring(drawing, NWELL_X + 0.3, well_bottom - 0.52, NWELL_END - 0.3, well_top + 0.52, 0.42,
          False, "rtb")
     ring(drawing, RING_X, column_bottom - 1.6, RING_END, column_top + 1.6, 0.6, True)
-    return column_bottom, well_bottom - 0.31
+    return column_bottom, column_top, well_bottom - 0.31
 
 
 # Capacitor array
@@ -266,22 +269,28 @@ COLUMN_PITCH = 10.9
 ROW_PITCH = 13.74
 AXIS_GAP = 7.92
 
-# TopMetal1 lanes in the row gaps: (net, lane height, first column, last column,
-# stub column, stub row); a column of -1 or 4 runs the lane out to its side
+# TopMetal1 lanes in the row gaps: (net, lane height, sides it runs out to, stub column,
+# stub row); a lane that runs out to one side only stops at its stub
 ROW_Y = [AXIS + AXIS_GAP / 2 + ROW_PITCH, AXIS + AXIS_GAP / 2,
          AXIS - AXIS_GAP / 2 - UNIT, AXIS - AXIS_GAP / 2 - UNIT - ROW_PITCH]
 GAP_B = (ROW_Y[0] + ROW_Y[1] + UNIT) / 2
 GAP_D = (ROW_Y[2] + ROW_Y[3] + UNIT) / 2
 TM1_LANES = [
-    ("sump", ROW_Y[0] + 8.96 + 2.46, -1, 4, 1, 0),
-    ("tpp", GAP_B, -1, 1, 1, 1),
-    ("sumn", GAP_B, 2, 4, 2, 0),
-    ("tpn", ROW_Y[1] + 0.14 - 2.46, -1, 2, 2, 1),
-    ("tpp", ROW_Y[2] + 8.96 + 2.46, -1, 2, 2, 2),
-    ("tpn", GAP_D, -1, 1, 1, 2),
-    ("sump", GAP_D, 2, 4, 2, 3),
-    ("sumn", ROW_Y[3] + 0.14 - 2.46, -1, 4, 1, 3),
+    ("sump", ROW_Y[0] + 8.96 + 2.46, "lr", 1, 0),
+    ("tpp", GAP_B, "l", 1, 1),
+    ("sumn", GAP_B, "r", 2, 0),
+    ("tpn", ROW_Y[1] + 0.14 - 2.46, "l", 2, 1),
+    ("tpp", ROW_Y[2] + 8.96 + 2.46, "l", 2, 2),
+    ("tpn", GAP_D, "l", 1, 2),
+    ("sump", GAP_D, "r", 2, 3),
+    ("sumn", ROW_Y[3] + 0.14 - 2.46, "lr", 1, 3),
 ]
+
+# A summing-node lane and a top-plate lane of the other side meet end to end in the gaps
+# above and below the axis, so a vssa piece is placed between their ends.
+STUB = (3.0, 6.1)
+TM1_SPACE = 1.7
+TM1_SHIELDS = [GAP_B, GAP_D]
 
 
 def unit_origin(row, column):
@@ -334,21 +343,36 @@ def draw_array(drawing, reach, right):
             right.setdefault(net + "_y", []).append(ty)
             if net == "vssa":
                 drawing.via(start, ty, M1, M3)
+                for x in right["shields"][:-1]:
+                    drawing.cut(VIA3, x, ty, 0.19)
 
     # top plates out along the row gaps
-    for net, ly, first, last, column, row in TM1_LANES:
-        x1 = LANE[net] - 0.82 if first < 0 else unit_origin(0, first)[0] + 0.14
-        x2 = right[net] + 0.82 if last > 3 else unit_origin(0, last)[0] + 8.96
-        drawing.box(TM1, x1, ly - 0.82, x2, ly + 0.82)
+    for net, ly, sides, column, row in TM1_LANES:
         ux, uy = unit_origin(row, column)
+        x1 = LANE[net] - 0.82 if "l" in sides else ux + STUB[0]
+        x2 = right[net] + 0.82 if "r" in sides else ux + STUB[1]
+        drawing.box(TM1, x1, ly - 0.82, x2, ly + 0.82)
         edge = uy + 1.0 if uy > ly else uy + UNIT - 1.0
-        drawing.box(TM1, ux + 3.0, ly, ux + 6.1, edge)
-        if first < 0:
+        drawing.box(TM1, ux + STUB[0], ly, ux + STUB[1], edge)
+        if "l" in sides:
             drop(drawing, LANE[net], ly)
             reach.setdefault(net, []).append(ly)
-        if last > 3:
+        if "r" in sides:
             drop(drawing, right[net], ly)
             right.setdefault(net + "_y", []).append(ly)
+
+    # vssa pieces between the lane ends, tied on Metal3 to the first right shield
+    for ly in TM1_SHIELDS:
+        x1 = unit_origin(0, 1)[0] + STUB[1] + TM1_SPACE
+        x2 = unit_origin(0, 2)[0] + STUB[0] - TM1_SPACE
+        drawing.box(TM1, x1, ly - 0.82, x2, ly + 0.82)
+        x = (x1 + x2) / 2
+        drop(drawing, x, ly)
+        drawing.cut(M4, x, ly, 0.4)
+        drawing.cut(VIA3, x, ly, 0.19)
+        drawing.hwire(M3, x, right["shields"][0], ly)
+        drawing.cut(VIA3, right["shields"][0], ly, 0.19)
+        right.setdefault("vssa_y", []).append(ly)
 
     # side tabs of the edge units
     for row in (1, 2):
@@ -394,16 +418,22 @@ def build(out):
     drawing = Drawing(layout, top)
     reach = {}
 
-    # place the lanes between the array and ota1
+    # place the lanes between the array and ota1 with vssa between every summing node and
+    # the next lane; an output plate beside its own summing node would add to Ci1 and pull
+    # alpha1 low
     array_right = ARRAY_X + 0.6 + 3 * COLUMN_PITCH + UNIT
-    right_names = ["sump", "sumn", "c1p", "c1n", "vssa"]
-    right = {name: array_right + 1.3 + PITCH * i for i, name in enumerate(right_names)}
+    right_order = ["c1p", "vssa", "sump", "vssa", "sumn", "vssa", "c1n"]
+    right_x = [array_right + 0.8 + PITCH * i for i in range(len(right_order))]
+    right_names = ["sump", "sumn", "c1p", "c1n"]
+    right = {name: x for name, x in zip(right_order, right_x) if name != "vssa"}
+    right["shields"] = [x for name, x in zip(right_order, right_x) if name == "vssa"]
+    right["vssa"] = right["shields"][-1]
 
-    bottom, vdda_y = draw_switches(drawing, reach)
+    bottom, top_edge, vdda_y = draw_switches(drawing, reach)
     draw_array(drawing, reach, right)
 
     # outputs and the n-well supply under the array on Metal2
-    span_right = right["vssa"] + 0.5
+    span_right = right_x[-1] + 0.5
     o_y = {"o1p": AXIS + 0.2, "o1n": AXIS - 0.5}
     for net, y in o_y.items():
         drawing.hwire(M2, LANE[net], span_right, y)
@@ -415,8 +445,14 @@ def build(out):
     drawing.cut(VIA1, DEVICE_X + 1.0, vdda_y, 0.19)
     drawing.label(M2, vdda_x - 0.2, vdda_y, "vdda")
 
-    # left lanes
+    # left lanes, the shields tied to the tap ring at both ends
+    for x in SHIELDS:
+        for y in (bottom - 1.3, top_edge + 1.3):
+            drawing.via(x, y, M1, M4)
+        drawing.vwire(M4, x, bottom - 1.3, top_edge + 1.3)
     for net in LANES:
+        if net == "vssa":
+            continue
         ys = reach.get(net, [])
         if not ys:
             continue
@@ -426,11 +462,14 @@ def build(out):
         drawing.vwire(M4, LANE[net], low, high)
         drawing.label(M4, LANE[net], low, net)
 
-    # right lanes
+    # right lanes, the shields over the whole span of the others
+    span = [y for net in right_names for y in right[net + "_y"]] + right["vssa_y"]
     for net in right_names:
-        ys = right.get(net + "_y", [])
+        ys = right[net + "_y"]
         drawing.vwire(M4, right[net], min(ys), max(ys))
         drawing.label(M4, right[net], min(ys), net)
+    for x in right["shields"]:
+        drawing.vwire(M4, x, min(span), max(span))
     drawing.label(M1, RING_X + 0.3, bottom - 1.3, "vssa")
 
     # phase lines up from the bottom edge
