@@ -244,7 +244,7 @@ def bias_column(f, n):
     f.box("nwell", 0.75, 5.35, 22.25, 38.25)
 
     # Place the tail source
-    tail = Mos(f, "pmos", 32, 4, 4, 2.6, 8.0)
+    tail = Mos(f, "pmos", 32, 1, 4, 2.6, 8.0)
     tail.gate()
     tail.strap(odd(4), 0, extend=(1.3,))
     tail.strap(even(4), 1, extend=(1.5,))
@@ -254,7 +254,7 @@ def bias_column(f, n):
     f.via(1.3, 8.2, "m2", "m3")
 
     # Place the ib diode or the vbn source
-    mirror = Mos(f, "pmos", 32, 4, 4, 2.6, 18.0)
+    mirror = Mos(f, "pmos", 32, 1, 4, 2.6, 18.0)
     mirror.gate()
     mirror.strap(even(4), 1, extend=(1.5,))
     f.via(1.5, 25.8, "m1", "m2")
@@ -271,21 +271,21 @@ def bias_column(f, n):
 
     if n["side"] > 0:
         # Place the booster reference and the cascode replica
-        ref = Mos(f, "pmos", 16, 4, 2, 2.6, 28.0)
+        ref = Mos(f, "pmos", 16, 1, 2, 2.6, 28.0)
         ref.gate()
         f.via(3.2, 27.52, "m2", "m3")
-        ref.strap([1], 0)
+        ref.strap([1], 0, extend=(7.13,))
         ref.strap(even(2), 1, extend=(1.5,))
         f.via(1.5, 35.8, "m1", "m2")
         f.via(7.13, 28.2, "m2", "m3")
         f.vw("m3", 7.13, 28.2, 33.0)
         f.via(7.13, 33.0, "m3", "m4")
         f.hw("m4", 33.0, 7.13, 47.0)
-        replica = Mos(f, "pmos", 4, 2, 2, 12.6, 28.0)
+        replica = Mos(f, "pmos", 8, 2, 2, 12.6, 28.0)
         replica.gate()
         replica.strap([1], 0, extend=(21.5,))
         replica.strap(even(2), 1, extend=(1.5,))
-        f.via(1.5, 29.8, "m1", "m2")
+        f.via(1.5, 31.8, "m1", "m2")
         f.box("m2", 15.0, 27.52, 15.26, 28.2)
         f.via(21.5, 28.2, "m2", "m3")
     else:
@@ -323,14 +323,15 @@ def core(f, n):
     ring(f, "ptap1", 23.0, 0.5, 42.0, 14.6)
 
     # Place the CMFB sink
-    sink_cm = Mos(f, "nmos", 12, 4, 3, 24.6, 2.4)
+    sink_cm = Mos(f, "nmos", 6, 2, 2, 24.6, 2.4)
     sink_cm.gate()
-    sink_cm.strap(even(3), 0, extend=(23.5,))
-    sink_cm.strap(odd(3), 1)
+    f.hw("m2", 1.92, 29.0, 37.45, 0.32)
+    sink_cm.strap(even(2), 0, extend=(23.5,))
+    sink_cm.strap(odd(2), 1, extend=(30.0,))
     f.via(23.5, 2.6, "m1", "m2")
 
     # Place the fixed sink and the folding cascode
-    sink = Mos(f, "nmos", 8, 4, 2, 24.6, 8.6)
+    sink = Mos(f, "nmos", 8, 2, 2, 24.6, 8.6)
     sink.gate()
     sink.strap(odd(2), 0, extend=(36.0,))
     sink.strap(even(2), 1, extend=(23.5,))
@@ -340,9 +341,19 @@ def core(f, n):
     fold.strap(odd(4), 0)
     fold.strap(even(4), 1)
 
+    # Place the other half of the folding cascode beside the CMFB sink
+    # Its gate contact sits on the far side, away from the CMFB gate line that passes below it.
+    fold_b = Mos(f, "nmos", 10, 1, 4, 34.5, 2.4)
+    gy = fold_b.gate(side=1)[1]
+    fold_b.strap(even(4), 0, extend=(35.5,))
+    fold_b.strap(odd(4), 1, extend=(30.0,))
+    f.box("m2", 29.85, 4.55, 30.15, 5.35)
+    f.via(n["gate_x"], gy, "m2", "m3")
+    f.vw("m3", n["gate_x"], gy, 8.12)
+
     # Join the folding node
     f.vw("m3", 30.0, 0.65, 8.8)
-    for dy in (0.65, 6.2, 8.8):
+    for dy in (0.65, 5.2, 8.8):
         f.via(30.0, dy, "m2", "m3")
     f.via(30.0, 7.5, "m3", "m4")
     f.hw("m4", 7.5, 30.0, 52.0)
@@ -354,20 +365,22 @@ def core(f, n):
     # Place the PMOS group
     ring(f, "ntap1", 23.0, 15.6, 42.0, 46.4)
     f.box("nwell", 22.75, 15.3, 42.25, 46.7)
-    cascode = Mos(f, "pmos", 24, 2, 4, 24.6, 18.6)
+    cascode = Mos(f, "pmos", 48, 0.5, 8, 24.6, 18.6)
     cascode.gate()
-    cascode.strap(odd(4), 0, extend=(35.5,))
-    cascode.strap(even(4), 1)
-    top_a = Mos(f, "pmos", 24, 4, 3, 24.6, 26.2)
+    cascode.strap(odd(8), 0, extend=(35.5,))
+    cascode.strap(even(8), 1)
+    top_a = Mos(f, "pmos", 12, 1, 2, 24.6, 26.2)
     top_a.gate()
-    top_a.strap(odd(3), 0)
-    top_a.strap(even(3), 1, extend=(23.5,))
-    f.via(23.5, 34.0, "m1", "m2")
-    top_b = Mos(f, "pmos", 24, 4, 3, 24.6, 36.4)
+    f.hw("m2", 25.72, 27.0, 37.15, 0.32)
+    top_a.strap(odd(2), 0, extend=(31.0,))
+    top_a.strap(even(2), 1, extend=(23.5,))
+    f.via(23.5, 32.0, "m1", "m2")
+    top_b = Mos(f, "pmos", 12, 1, 2, 24.6, 36.4)
     top_b.gate()
-    top_b.strap(odd(3), 0)
-    top_b.strap(even(3), 1, extend=(23.5,))
-    f.via(23.5, 44.2, "m1", "m2")
+    f.hw("m2", 35.92, 27.0, 37.15, 0.32)
+    top_b.strap(odd(2), 0, extend=(31.0,))
+    top_b.strap(even(2), 1, extend=(23.5,))
+    f.via(23.5, 42.2, "m1", "m2")
 
     # Join the cascode source node
     f.vw("m3", 31.0, 24.4, 36.6)
@@ -375,7 +388,8 @@ def core(f, n):
         f.via(31.0, dy, "m2", "m3")
 
     # Run the output to the left edge and the CMFB
-    f.vw("m3", 35.5, 10.9, 20.0)
+    f.vw("m3", 35.5, 2.6, 20.0)
+    f.via(35.5, 2.6, "m2", "m3")
     f.via(35.5, 10.9, "m2", "m3")
     f.via(35.5, 18.8, "m2", "m3")
     f.via(35.5, 20.0, "m3", "m4")
@@ -414,15 +428,16 @@ def booster(f, n):
 
     if n["side"] > 0:
         # Place the sink reference diode
-        diode = Mos(f, "nmos", 8, 4, 2, 44.6, 2.4)
+        diode = Mos(f, "nmos", 8, 2, 2, 44.6, 2.4)
         diode.gate()
         diode.strap([1], 0)
         diode.strap(even(2), 1, extend=(43.5,))
-        f.box("m2", 49.0, 1.92, 49.26, 2.6)
+        f.box("m2", 47.0, 1.92, 47.26, 2.6)
     else:
         # Place the cascode bias sink and the power-down pulls
-        sink = Mos(f, "nmos", 4, 4, 1, 44.6, 2.4)
+        sink = Mos(f, "nmos", 4, 2, 1, 44.6, 2.4)
         sink.gate()
+        f.hw("m2", 1.92, 46.5, 48.2, 0.32)
         sink.strap([1], 0, extend=(53.0,))
         sink.strap([0], 1, extend=(43.5,))
         f.via(53.0, 2.6, "m2", "m3")
@@ -480,9 +495,9 @@ def booster(f, n):
     amp_in.gate()
     amp_in.strap([1], 0, extend=(BOOST_X[n["side"]],))
     amp_in.strap(even(2), 1)
-    amp_tail = Mos(f, "pmos", 16, 4, 2, 44.6, 20.6)
+    amp_tail = Mos(f, "pmos", 16, 1, 2, 44.6, 20.6)
     amp_tail.gate()
-    amp_tail.strap([1], 0)
+    amp_tail.strap([1], 0, extend=(49.13,))
     amp_tail.strap(even(2), 1, extend=(43.5,))
     f.via(43.5, 28.4, "m1", "m2")
 
@@ -580,8 +595,9 @@ def cmfb(f, n):
     f.vw("m3", 56.5, 11.5, 37.0)
     f.via(56.5, 11.5, "m1", "m3")
 
-    # Place the bias resistor, bent nine times
-    res = f.c.place("rppd", {"w": "1u", "l": RES_L, "b": RES_B}, 67.6, f.y(15.6), mirror=f.sign < 0)
+    # Place the bias resistor, bent as its schematic says
+    length, bends = RESISTOR[n["side"]]
+    res = f.c.place("rppd", {"w": "1u", "l": length, "b": bends}, 67.6, f.y(15.6), mirror=f.sign < 0)
     heads = [(67.6 + a, 15.6 + b, 67.6 + c, 15.6 + d) for a, b, c, d in f.c.shapes_of(res, "m1")]
     first, last = sorted(heads)[0], sorted(heads)[-1]
     fx, lx = (first[0] + first[2]) / 2, (last[0] + last[2]) / 2
@@ -608,8 +624,7 @@ PHASE_X = {"pd": 76.5, "cmtb": 77.1, "cmsb": 77.7, "cmt": 78.3, "cms": 78.9}
 VERT_X = {"outp": 59.7, "outn": 59.7, "ap": 61.8, "an": 61.8, "bp": 62.4, "bn": 62.4,
           "vcmo": 63.0, "vbn": 63.6, "cm": 64.6}
 BOOST_X = {1: 49.9, -1: 50.45}
-RES_L = "28.86u"
-RES_B = "9"
+RESISTOR = {1: ("20u", "9"), -1: ("10u", "1")}
 
 
 HALVES = {
