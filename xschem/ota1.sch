@@ -85,13 +85,13 @@ C {lab_pin.sym} 1420 260 0 0 {name=l56 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1460 290 0 1 {name=l57 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1460 260 0 1 {name=l58 sig_type=std_logic lab=tail}
 T {matched to MPINP} 1400 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MPTOPP w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MPTOPP w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l59 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1660 0 0 0 {name=l60 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1700 30 0 1 {name=l61 sig_type=std_logic lab=tpp}
 C {lab_pin.sym} 1700 0 0 1 {name=l62 sig_type=std_logic lab=vdda}
-T {3.75 uA, so the output branch sits in weak inversion at the high extreme} 1640 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MPTOPN w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.1 uA, so the output branch sits in weak inversion at the high extreme and the CMFB sink balances near vbn} 1640 48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MPTOPN w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l63 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1900 0 0 0 {name=l64 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1940 30 0 1 {name=l65 sig_type=std_logic lab=tpn}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1220 750 0 1 {name=l83 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1180 780 0 0 {name=l84 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 810 0 1 {name=l85 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 780 0 1 {name=l86 sig_type=std_logic lab=vssa}
-T {fixed share of the 8.75 uA sink} 1160 828 0 0 0.2 0.2 {}
+T {fixed share of the 8.1 uA sink} 1160 828 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 780 0 0 {name=MNSFN w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 750 0 1 {name=l87 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1420 780 0 0 {name=l88 sig_type=std_logic lab=vbn}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1700 750 0 1 {name=l91 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1660 780 0 0 {name=l92 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 1700 810 0 1 {name=l93 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1700 780 0 1 {name=l94 sig_type=std_logic lab=vssa}
-T {CMFB share of the sink, 3.75 uA} 1640 828 0 0 0.2 0.2 {}
+T {CMFB share of the sink, 3.1 uA} 1640 828 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=MNSCN w=6u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 750 0 1 {name=l95 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1900 780 0 0 {name=l96 sig_type=std_logic lab=cm}
