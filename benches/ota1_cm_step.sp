@@ -1,15 +1,21 @@
 ota1 output common mode after a step of vcmo
 
-.param vcmi=0.4 vcmo=0.55 step=0.05 period=500n slot=62.5n tstep=10u
+.param step=0.05 period=500n slot=62.5n tstep=10u
 
-* supplies and bias stand-ins
+* supplies
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-iib ib 0 5u
-vcmis vcmis 0 {vcmi}
-rcmi vcmis vcmi 5k
-vcmos vcmos 0 pwl(0 {vcmo} {tstep} {vcmo} {tstep+1n} {vcmo+step})
-rcmo vcmos vcmo 5k
+
+* bias cell on a supply of its own, its vcmo stepped by a source in series
+* ib2 feeds a copy of ota2's input diode, and the levels carry the analog top's wire loads.
+vddb vddb 0 {vdd}
+xbias vddb vssa low high vcmi vcmo_bias ib ib2 ready bias
+vstep vcmo vcmo_bias pwl(0 0 {tstep} 0 {tstep+1n} {step})
+xib2 ib2 ib2 vddb vddb sg13_lv_pmos w=10u l=1u ng=1 m=1
+cready ready 0 5f
+cwire_vcmi vcmi 0 60f
+cwire_vcmo vcmo 0 60f
+cwire_ib ib 0 20f
 
 * inputs and references, idle in reset
 vins ins 0 0.6

@@ -1,16 +1,22 @@
 ota1 loop gain in the integrating phase
 
-.param vcmi=0.4 vcmo=0.55 period=500n slot=62.5n
+.param period=500n slot=62.5n
 .param treset={12*period}
 
-* supplies and bias stand-ins
+* supplies
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-iib ib 0 5u
-vcmis vcmis 0 {vcmi}
-rcmi vcmis vcmi 5k
-vcmos vcmos 0 {vcmo}
-rcmo vcmos vcmo 5k
+
+* bias cell on a supply of its own, so that vdda carries only integrator1
+* ib2 feeds a copy of ota2's input diode, and the levels carry the analog top's wire loads.
+vddb vddb 0 {vdd}
+xbias vddb vssa low high vcmi vcmo ib1 ib2 ready bias
+vsib ib ib1 0
+xib2 ib2 ib2 vddb vddb sg13_lv_pmos w=10u l=1u ng=1 m=1
+cready ready 0 5f
+cwire_vcmi vcmi 0 60f
+cwire_vcmo vcmo 0 60f
+cwire_ib ib 0 20f
 
 * inputs and references, idle in this phase
 vins ins 0 0.6
@@ -124,7 +130,7 @@ lmrn mrn2 x1.xota.bn 1u
 .options method=gear reltol=1e-4
 .save v(o1p) v(o1n) v(c1p) v(c1n) v(x1.sump) v(x1.sumn) v(x1.xota.cm) v(vcmi) v(vcmo) i(vdda)
 .save v(x1.bpp) v(x1.bpn) v(x1.xota.ap) v(x1.xota.an) v(x1.xota.bp) v(x1.xota.bn)
-.save v(bop) v(bon) v(gcp) v(gcn) v(x1.xota.xp) v(x1.xota.xn)
+.save v(bop) v(bon) v(gcp) v(gcn) v(x1.xota.xp) v(x1.xota.xn) v(x1.xota.tpp) v(x1.xota.tpn) i(vsib)
 .save i(vlvp) i(vlvn) i(vlip) i(vlin) i(vbvp) i(vbvn) i(vbip) i(vbin)
 
 .control
@@ -179,6 +185,8 @@ end
 let shiftp = outp - sump
 let shiftn = outn - sumn
 let shiftc = (outp + outn)/2 - gate
+set shiftp_fig = "$&shiftp"
+set shiftn_fig = "$&shiftn"
 echo "ota1_loop: output at the end of reset $&resetcm V"
 echo "ota1_loop: transient input cm $&sump $&sumn V, output $&outp $&outn V, cmfb gate $&gate V"
 
@@ -217,6 +225,8 @@ let incm_err = incm - v(vcmi)
 let outcm_err = outcm - v(vcmo)
 let ota1_ua = -i(vdda)*1e6
 set ota1_fig = "$&ota1_ua"
+let ib1_ua = i(vsib)*1e6
+echo "ota1_loop: bias ib1 $&ib1_ua uA, vcmi $&v(vcmi) V, vcmo $&v(vcmo) V"
 echo "ota1_loop: op input cm $&incm V (vcmi $&v(vcmi) V), output cm $&outcm V (vcmo $&v(vcmo) V)"
 echo "ota1_loop: op outputs $&v(o1p) $&v(o1n) V, cmfb gate $&v(x1.xota.cm) V"
 echo "ota1_loop: op folding nodes $&v(x1.xota.xp) $&v(x1.xota.xn) V, cascode gates $&v(gcp) $&v(gcn) V"
@@ -380,12 +390,56 @@ if bmhz < booster_ugf_mhz
   let booster_ugf_mhz = bmhz
 end
 
+set booster_pm_fig = "$&booster_pm_deg"
+set booster_ugf_fig = "$&booster_ugf_mhz"
+
+* gain with the outputs held at the converter's extremes
+* The dc memory of the summing nodes moves each output 0.22 V from the common
+* mode that the bias gives, one way and then the other.
+echo "ota1_loop: gain at the output extremes"
+set swing_fig = 1000
+foreach sign 1 -1
+  let dp = $shiftp_fig + $sign * 0.22
+  let dn = $shiftn_fig - $sign * 0.22
+  alter vmsp dc = $&dp
+  alter vmsn dc = $&dn
+  op
+  let swing_cm = (v(o1p) + v(o1n))/2
+  let swing_diff = v(o1p) - v(o1n)
+  let swing_cm_err = swing_cm - v(vcmo)
+  echo "ota1_loop: extreme $sign: outputs $&v(o1p) $&v(o1n) V, output cm $&swing_cm_err V from vcmo $&v(vcmo) V"
+  echo "ota1_loop: extreme $sign: folding nodes $&v(x1.xota.xp) $&v(x1.xota.xn) V, cascode sources $&v(x1.xota.tpp) $&v(x1.xota.tpn) V"
+  if abs(swing_diff - $sign * 0.44) > 0.01 | abs(swing_cm_err) > 0.02
+    echo "ota1_loop: the outputs did not reach the extreme"
+    quit 1
+  end
+  alter @vlvp[acmag] = 0.5
+  alter @vlvn[acmag] = 0.5
+  alter @vlvn[acphase] = 180
+  ac dec 10 100 10k
+  let own = (v(o1p) - v(o1n))/(v(x1.sumn) - v(x1.sump))
+  let own_db = db(own)
+  let extreme_db = -1
+  meas ac extreme_db find own_db at=1e3
+  if extreme_db < 0
+    echo "ota1_loop: gain at the extreme not measured"
+    quit 1
+  end
+  echo "ota1_loop: extreme $sign: gain $&extreme_db dB"
+  alter @vlvp[acmag] = 0
+  alter @vlvn[acmag] = 0
+  if extreme_db < $swing_fig
+    set swing_fig = "$&extreme_db"
+  end
+end
+
 * figures
 echo "gain_db = $gain_fig"
+echo "swing_gain_db = $swing_fig"
 echo "pm_deg = $pm_fig"
 echo "ugf_mhz = $ugf_fig"
-echo "booster_pm_deg = $&booster_pm_deg"
-echo "booster_ugf_mhz = $&booster_ugf_mhz"
+echo "booster_pm_deg = $booster_pm_fig"
+echo "booster_ugf_mhz = $booster_ugf_fig"
 echo "ota1_ua = $ota1_fig"
 quit 0
 .endc

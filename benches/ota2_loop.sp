@@ -1,17 +1,22 @@
 ota2 loop gain in the integrating phase
 
-* Supplies and bias stand-ins
+* Supplies
 vint vdda 0 {vdd}
 vcmp vdda_cmp 0 {vdd}
-ipb ib 0 5u
-vvcmi vcmi_src 0 0.4
-rvcmi vcmi_src vcmi 2k
-vvcmo vcmo_src 0 0.55
-rvcmo vcmo_src vcmo 10k
 
-* Inputs and reference from 1 kOhm
-vv1p v1p_src 0 0.55
-vv1n v1n_src 0 0.55
+* Bias cell on a supply of its own
+* ib1 feeds a copy of ota1's input diode, and the levels carry the analog top's wire loads.
+vddb vddb 0 {vdd}
+xbias vddb 0 pd pdb vcmi vcmo ib1 ib ready bias
+xib1 ib1 ib1 vddb vddb sg13_lv_pmos w=32u l=1u ng=4 m=1
+cready ready 0 5f
+cwire_vcmi vcmi 0 60f
+cwire_vcmo vcmo 0 60f
+cwire_ib ib 0 20f
+
+* Inputs and reference from 1 kOhm, the inputs at vcmo as ota1's outputs are
+vv1p v1p_src vcmo 0
+vv1n v1n_src vcmo 0
 rv1p v1p_src v1p 1k
 rv1n v1n_src v1n 1k
 vrefp refp_src 0 0.8

@@ -15,6 +15,7 @@ from extract import ExtractError  # noqa: E402
 EXTRACTED = ROOT / "build" / "extracted" / "integrator1.spice"
 COUPLING_CASE = ROOT / "tests" / "cases" / "couplings.spice"
 COMPARATOR = ROOT / "build" / "netlist" / "comparator.spice"
+BIAS = ROOT / "build" / "netlist" / "bias.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # Typical corner, as the converter's tt
@@ -151,7 +152,7 @@ class ExtractedLoopTests(unittest.TestCase):
 
     def test_loop_deck_runs_at_tt(self):
         print("extracted: the model's ota1_loop deck runs at tt on the extracted integrator1")
-        netlist = read(EXTRACTED) + read(COMPARATOR)
+        netlist = read(EXTRACTED) + read(COMPARATOR) + read(BIAS)
         deck = extract.inner_names(extract.deck_body(extract.OTA1_LOOP), netlist)
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)

@@ -251,7 +251,7 @@ C {lab_pin.sym} 1380 660 0 1 {name=l74 sig_type=std_logic lab=vdda}
 T {1 uA for vcmo} 1300 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R2
 w=0.5u
-l=49.5u
+l=42u
 model=rppd
 body=vssa
 spiceprefix=X
@@ -259,7 +259,7 @@ b=3
 m=1}
 C {lab_pin.sym} 0 850 0 1 {name=l75 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 0 910 0 1 {name=l76 sig_type=std_logic lab=vcmo_foot}
-T {103 k, its rise with temperature nearly cancels Md2's fall} -60 930 0 0 0.2 0.2 {}
+T {88 k puts vcmo midway between ota1's two output stacks; its rise with temperature nearly cancels Md2's fall} -60 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 880 0 0 {name=Md2
 l=0.5u
 w=1u

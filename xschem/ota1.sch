@@ -23,51 +23,51 @@ C {opin.sym} -400 560 0 0 {name=p15 lab=bop}
 C {opin.sym} -400 600 0 0 {name=p16 lab=bon}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=gcp}
 C {ipin.sym} -400 680 0 0 {name=p18 lab=gcn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPIB w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPIB w=32u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 0 0 0 {name=l20 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l21 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 0 0 1 {name=l22 sig_type=std_logic lab=vdda}
-T {ib diode, 5 uA; L = 4 um for mirror accuracy} -40 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MPBN w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ib diode, 5 uA; L = 1 um keeps every PMOS source near weak inversion, so the stack fits 1.08 V when hot} -40 48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MPBN w=32u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l23 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 220 0 0 0 {name=l24 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 260 30 0 1 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 260 0 0 1 {name=l26 sig_type=std_logic lab=vdda}
 T {5 uA into the sink diode} 200 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 260 0 0 {name=MNBN w=8u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 260 0 0 {name=MNBN w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 230 0 1 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 260 0 0 {name=l28 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 260 290 0 1 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 260 260 0 1 {name=l30 sig_type=std_logic lab=vssa}
-T {sink reference, same density as the sinks} 200 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPREF w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sink reference, same density as the sinks; L = 2 um for headroom} 200 308 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPREF w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 460 0 0 0 {name=l32 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 500 30 0 1 {name=l33 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 500 0 0 1 {name=l34 sig_type=std_logic lab=vdda}
 T {2.5 uA into the booster reference} 440 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 260 0 0 {name=RREF w=1u l=28.86u model=rppd body=vssa spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 480 260 0 0 {name=RREF w=1u l=20u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 480 230 0 0 {name=l35 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 480 290 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {78 kOhm, folding nodes at about 0.2 V} 440 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MPCD w=4u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {55 kOhm, folding nodes at 0.14 V at tt and 0.18 V hot, just above the sinks' saturation} 440 308 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MPCD w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l37 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 700 0 0 0 {name=l38 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 740 30 0 1 {name=l39 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 740 0 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {twice the PMOS cascode density, so the top sources keep their headroom when hot} 680 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=RCP w=1u l=28.86u model=rppd body=vssa spiceprefix=X b=9 m=1}
+T {sets the cascode gate so the top sources and the cascodes share the high side's headroom} 680 48 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=RCP w=1u l=10u model=rppd body=vssa spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 720 230 0 0 {name=l41 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 720 290 0 0 {name=l42 sig_type=std_logic lab=vcp}
-T {0.23 V across the top sources at tt} 680 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNCP w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5.6 kOhm trims the split of that headroom} 680 308 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNCP w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 1 {name=l43 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 700 520 0 0 {name=l44 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 740 550 0 1 {name=l45 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 740 520 0 1 {name=l46 sig_type=std_logic lab=vssa}
 T {2.5 uA for the cascode bias} 680 568 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPTAIL w=64u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPTAIL w=64u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 0 0 0 {name=l48 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 30 0 1 {name=l49 sig_type=std_logic lab=tail}
@@ -85,67 +85,67 @@ C {lab_pin.sym} 1420 260 0 0 {name=l56 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1460 290 0 1 {name=l57 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1460 260 0 1 {name=l58 sig_type=std_logic lab=tail}
 T {matched to MPINP} 1400 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MPTOPP w=48u l=4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MPTOPP w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l59 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1660 0 0 0 {name=l60 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1700 30 0 1 {name=l61 sig_type=std_logic lab=tpp}
 C {lab_pin.sym} 1700 0 0 1 {name=l62 sig_type=std_logic lab=vdda}
-T {7.5 uA, long for output resistance} 1640 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MPTOPN w=48u l=4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.75 uA, so the output branch sits in weak inversion at the high extreme} 1640 48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MPTOPN w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l63 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1900 0 0 0 {name=l64 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1940 30 0 1 {name=l65 sig_type=std_logic lab=tpn}
 C {lab_pin.sym} 1940 0 0 1 {name=l66 sig_type=std_logic lab=vdda}
 T {matched to MPTOPP} 1880 48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MPCASP w=24u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MPCASP w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l67 sig_type=std_logic lab=tpp}
 C {lab_pin.sym} 1660 260 0 0 {name=l68 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1700 290 0 1 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1700 260 0 1 {name=l70 sig_type=std_logic lab=vdda}
-T {half the density of MPCD} 1640 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=MPCASN w=24u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide and short, saturated with 0.14 V at 105 C} 1640 308 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=MPCASN w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l71 sig_type=std_logic lab=tpn}
 C {lab_pin.sym} 1900 260 0 0 {name=l72 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1940 290 0 1 {name=l73 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1940 260 0 1 {name=l74 sig_type=std_logic lab=vdda}
 T {matched to MPCASP} 1880 308 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MNCASP w=10u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MNCASP w=20u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 490 0 1 {name=l75 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1660 520 0 0 {name=l76 sig_type=std_logic lab=gcp}
 C {lab_pin.sym} 1700 550 0 1 {name=l77 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1700 520 0 1 {name=l78 sig_type=std_logic lab=vssa}
-T {L = 1 um keeps the folding pole above 200 MHz} 1640 568 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=MNCASN w=10u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L = 20 keeps it saturated at the low extreme; L = 1 um keeps the folding pole high} 1640 568 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=MNCASN w=20u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 490 0 1 {name=l79 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1900 520 0 0 {name=l80 sig_type=std_logic lab=gcn}
 C {lab_pin.sym} 1940 550 0 1 {name=l81 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1940 520 0 1 {name=l82 sig_type=std_logic lab=vssa}
 T {matched to MNCASP} 1880 568 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=MNSFP w=8u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=MNSFP w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 1 {name=l83 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1180 780 0 0 {name=l84 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 810 0 1 {name=l85 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 780 0 1 {name=l86 sig_type=std_logic lab=vssa}
-T {fixed share of the 12.5 uA sink} 1160 828 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 780 0 0 {name=MNSFN w=8u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed share of the 8.75 uA sink} 1160 828 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 780 0 0 {name=MNSFN w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 750 0 1 {name=l87 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1420 780 0 0 {name=l88 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1460 810 0 1 {name=l89 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1460 780 0 1 {name=l90 sig_type=std_logic lab=vssa}
 T {matched to MNSFP} 1400 828 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 780 0 0 {name=MNSCP w=12u l=4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 780 0 0 {name=MNSCP w=6u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 750 0 1 {name=l91 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1660 780 0 0 {name=l92 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 1700 810 0 1 {name=l93 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1700 780 0 1 {name=l94 sig_type=std_logic lab=vssa}
-T {CMFB share of the sink, 7.5 uA} 1640 828 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=MNSCN w=12u l=4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share of the sink, 3.75 uA} 1640 828 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=MNSCN w=6u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 750 0 1 {name=l95 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1900 780 0 0 {name=l96 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 1940 810 0 1 {name=l97 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1940 780 0 1 {name=l98 sig_type=std_logic lab=vssa}
 T {matched to MNSCP} 1880 828 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPBTP w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPBTP w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l99 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2380 0 0 0 {name=l100 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2420 30 0 1 {name=l101 sig_type=std_logic lab=btp}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 2620 520 0 0 {name=l116 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 2660 550 0 1 {name=l117 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2660 520 0 1 {name=l118 sig_type=std_logic lab=vssa}
 T {matched to the diode} 2600 568 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=MPBTN w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=MPBTN w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l119 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2860 0 0 0 {name=l120 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2900 30 0 1 {name=l121 sig_type=std_logic lab=btn}
