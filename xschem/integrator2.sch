@@ -446,10 +446,11 @@ C {lab_pin.sym} 850 1230 0 1 {name=l111 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 850 1200 0 1 {name=l112 sig_type=std_logic lab=vdda}
 T {outputs shorted, Ci2 keeps its common mode} 640 1242 0 0 0.18 0.18 {layer=8}
 T {Ci2 keep and swap} -60 1490 0 0 0.4 0.4 {}
+T {1/0.5 n with 1/0.13 p on the summing node, as the top-plate switches: each um of NMOS gate held on leaks about 0.6 nA into the floating node at ff 105 C} -40 1642 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNKPS
 l=0.5u
-w=6u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -460,7 +461,7 @@ C {lab_pin.sym} 20 1630 0 1 {name=l115 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 1600 0 1 {name=l116 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 1600 0 0 {name=MPKPS
 l=0.13u
-w=6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -494,10 +495,11 @@ C {lab_pin.sym} 510 1570 0 1 {name=l125 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 470 1600 0 0 {name=l126 sig_type=std_logic lab=keepb}
 C {lab_pin.sym} 510 1630 0 1 {name=l127 sig_type=std_logic lab=cpo}
 C {lab_pin.sym} 510 1600 0 1 {name=l128 sig_type=std_logic lab=vdda}
+T {1/0.5 n with 1/0.13 p, as on the p side} 640 1642 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1600 0 0 {name=MNKNS
 l=0.5u
-w=6u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -508,7 +510,7 @@ C {lab_pin.sym} 700 1630 0 1 {name=l131 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 700 1600 0 1 {name=l132 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 830 1600 0 0 {name=MPKNS
 l=0.13u
-w=6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -544,8 +546,8 @@ C {lab_pin.sym} 1190 1630 0 1 {name=l143 sig_type=std_logic lab=cno}
 C {lab_pin.sym} 1190 1600 0 1 {name=l144 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNWPS
 l=0.5u
-w=6u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -556,7 +558,7 @@ C {lab_pin.sym} 20 1830 0 1 {name=l147 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 20 1800 0 1 {name=l148 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 1800 0 0 {name=MPWPS
 l=0.13u
-w=6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -567,6 +569,7 @@ C {lab_pin.sym} 130 1800 0 0 {name=l150 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 170 1830 0 1 {name=l151 sig_type=std_logic lab=cps}
 C {lab_pin.sym} 170 1800 0 1 {name=l152 sig_type=std_logic lab=vdda}
 T {each Ci2 moves to the other side, orientation kept} -40 1842 0 0 0.18 0.18 {layer=8}
+T {summing side 1/0.5 n with 1/0.13 p: the PMOS drain junctions on vdda leak into the floating node} -40 1862 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1800 0 0 {name=MNWPO
 l=0.5u
 w=6u
@@ -593,8 +596,8 @@ C {lab_pin.sym} 510 1830 0 1 {name=l159 sig_type=std_logic lab=cpo}
 C {lab_pin.sym} 510 1800 0 1 {name=l160 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1800 0 0 {name=MNWNS
 l=0.5u
-w=6u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -605,7 +608,7 @@ C {lab_pin.sym} 700 1830 0 1 {name=l163 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 700 1800 0 1 {name=l164 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 830 1800 0 0 {name=MPWNS
 l=0.13u
-w=6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

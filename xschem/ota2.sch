@@ -189,9 +189,10 @@ C {lab_pin.sym} 1040 570 0 1 {name=l49 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1000 600 0 0 {name=l50 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1040 630 0 1 {name=l51 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1040 600 0 1 {name=l52 sig_type=std_logic lab=vssa}
+T {minimum width: off, it leaks the CMFB gate between transfers} -40 842 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNDFB
 l=0.13u
-w=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -474,7 +475,7 @@ C {lab_pin.sym} 1190 1830 0 1 {name=l139 sig_type=std_logic lab=cmon}
 C {lab_pin.sym} 1190 1800 0 1 {name=l140 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNSBP
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -484,10 +485,10 @@ C {lab_pin.sym} 20 1970 0 1 {name=l141 sig_type=std_logic lab=cmbp}
 C {lab_pin.sym} -20 2000 0 0 {name=l142 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 20 2030 0 1 {name=l143 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 2000 0 1 {name=l144 sig_type=std_logic lab=vssa}
-T {NMOS alone near 0.35 V} -40 2042 0 0 0.18 0.18 {layer=8}
+T {NMOS alone near 0.35 V, minimum width: at 0.5 um their charge set the output common mode 37 mV high at ff 105 C} -40 2042 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2000 0 0 {name=MNSBN
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -499,7 +500,7 @@ C {lab_pin.sym} 360 2030 0 1 {name=l147 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 360 2000 0 1 {name=l148 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2000 0 0 {name=MNTBP
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -511,7 +512,7 @@ C {lab_pin.sym} 700 2030 0 1 {name=l151 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 700 2000 0 1 {name=l152 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2000 0 0 {name=MNTBN
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos

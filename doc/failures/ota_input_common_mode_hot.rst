@@ -1,0 +1,57 @@
+OTA input common mode high and drifting at ff, 105 C
+====================================================
+
+With ib, vcmi and vcmo taken from the bias cell, ota2_loop at the fast corner (ff, 1.32 V, 105 C) stopped at its operating-point guard, with the input common mode 31 mV above vcmi against the 20 mV limit. In the converter at ff, 1.08 V, 105 C, ota1's input common mode sat 39 and 32 mV below vcmi at period 0 of the two halves and reached 53 mV by period 72, where convert refused the run.
+
+ota2
+----
+
+ota2_loop resets integrator2 until 8 us, then holds phi2 with the CMFB clocked and reads the levels at 12.12 us, inside a CMFB transfer slot. Two separate effects were measured (ngspice, schematic, ff 1.32 V 105 C).
+
+Output common mode. During the reset the output common mode sat 37 mV above vcmo between CMFB transfers. The four NMOS-only CMFB switches on the vbn and vcmfb side (MNSBP, MNSBN, MNTBP, MNTBN, 0.5/0.13 um) inject their channel charge into the refresh capacitors and the CMFB gate, and the power-down pull-down MNDFB (1/0.13 um) leaks vcmfb down between transfers. All five are now 0.15/0.13 um, as in ota1. The error between transfers fell to 9 mV, and to -2 mV inside the transfer slot.
+
+Input common mode drift. After the reset opens, the summing-node island (sp with the Ci2 and Cs2 top plates, about 300 fF) has no dc path, and it rose by about 10 mV/us. Each device terminal on the island was given a 0 V ammeter and the currents were averaged from 9 to 12 us of the transient. The current into each side is listed below.
+
+=====================================================  ============
+Device (one side)                                        Into island
+=====================================================  ============
+keep NMOS MNKPS, 6/0.5 um, gate on vdda                   +1.73 nA
+transfer NMOS MNTREP, 1/0.5 um, gate on vdda              +0.30 nA
+swap PMOS MPWPS and MPWNS, 6/0.13 um, drains on island    +0.27 nA
+keep PMOS MPKPS, 6/0.13 um                                +0.19 nA
+swap NMOS, reset NMOS, top-plate PMOS and NMOS            -0.07 nA
+OTA input PMOS gate                                       -0.04 nA
+=====================================================  ============
+
+The two NMOS that are held on pass about 0.6 nA for each um² of gate, so the leak is gate tunnelling from the keep and transfer lines into the channel. The PMOS halves add junction leakage from their wells on vdda. The input pair's own gate current is small. The fix keeps the Ci2 keep and swap switches on the output side at 6/0.5 with 6/0.13, and makes the eight on the summing side 1/0.5 um NMOS with 1/0.13 um PMOS, the size of the top-plate switches. Their on-resistance stays under 5 kOhm at ss, -40 C and 1.08 V, far below the loop's unity-gain frequency with Ci2. The leak fell to about 0.65 nA a side.
+
+.. figure:: ota2_common_mode_hot.png
+
+   Common modes of ota2_loop after the reset, before the fix, with the CMFB switches only, and with both changes (ngspice, schematic, ff 1.32 V 105 C). The vertical line marks the sample time.
+
+Results. ota2_loop after the fix (signoff sim, schematic, bias cell):
+
+=====================  =======  ===========================  ============================
+Corner                 pm_deg   Input cm error (icm - vcmi)  Output cm error (ocm - vcmo)
+=====================  =======  ===========================  ============================
+tt                     85.27    -1.6 mV                      -6.7 mV
+slow                   84.72    -2.5 mV                      -6.6 mV
+fast                   84.94    +13.2 mV                     -1.9 mV
+slow at 105 C          84.75    -1.3 mV                      -10.1 mV
+fast at -40 C          85.31    +5.5 mV                      -3.5 mV
+=====================  =======  ===========================  ============================
+
+Before the fix the fast corner had no figure, and fast at -40 C gave 86.9 deg. Both CMFB loops settle alike: in ota2_loop at the slow corner the output common mode is within 2 mV of its final value from 4.5 us after start-up with either set of switches. pd_current at the fast corner is 0.697 uA before and after.
+
+ota1
+----
+
+ota1_loop does not show the offset. At ff, 1.08 V, 105 C its input common mode is 1 mV from vcmi at the end of the phi2 hold, and the summing-node island of integrator1 takes about 0.7 nA a side (transfer switches and reset PMOS, measured as for ota2), which moves it up by about 1 mV/us. Leakage is therefore not the cause at period 0.
+
+A clocked run was made from int1_step with the bias cell in place of its ideal sources (reset released at 5 us, then two periods, zero input at 0.6 V). When the reset opens and the Cs1 bottom plates connect to the input, vcmi from the bias cell falls by 62 mV at ff 1.08 V 105 C and by 107 mV at ff 1.32 V, and it takes about a microsecond to recover. The Cs1 top plates are charged against this low vcmi through the stop switches, and the island takes their charge in phi2, so the summing nodes start period 0 well away from the settled vcmi. Later periods in the same run give no measurable dip, so the drift toward period 72 was not reproduced in two periods, and its cause is still open.
+
+.. figure:: ota1_vcmi_kick.png
+
+   vcmi and integrator1's summing-node common mode at the reset release (ngspice, schematic, ff 105 C at both supplies).
+
+Proposed fix. integrator1 must not draw the reset and sampling charge from the bias cell's vcmi line. Either a local cap_cmim reservoir of several pF on vcmi beside the stop switches (beside the 1.9 pF already on vcmi, 10 pF would share the charge down to about a sixth) or a stiffer vcmi output in the bias cell will do. Whichever is chosen must be checked with a clocked bench from the reset release over enough periods to see the drift, at ff, 1.08 V, 105 C and +0.79 VR. The loop benches should then also take the reset release with the bias cell, as the converter does.
