@@ -25,10 +25,6 @@ OTA input PMOS gate                                       -0.04 nA
 
 The two NMOS that are held on pass about 0.6 nA for each um² of gate, so the leak is gate tunnelling from the keep and transfer lines into the channel. The PMOS halves add junction leakage from their wells on vdda. The input pair's own gate current is small. The fix keeps the Ci2 keep and swap switches on the output side at 6/0.5 with 6/0.13, and makes the eight on the summing side 1/0.5 um NMOS with 1/0.13 um PMOS, the size of the top-plate switches. Their on-resistance stays under 5 kOhm at ss, -40 C and 1.08 V, far below the loop's unity-gain frequency with Ci2. The leak fell to about 0.65 nA a side.
 
-.. figure:: ota2_common_mode_hot.png
-
-   Common modes of ota2_loop after the reset, before the fix, with the CMFB switches only, and with both changes (ngspice, schematic, ff 1.32 V 105 C). The vertical line marks the sample time.
-
 Results. ota2_loop after the fix (signoff sim, schematic, bias cell):
 
 =====================  =======  ===========================  ============================
@@ -49,9 +45,5 @@ ota1
 ota1_loop does not show the offset. At ff, 1.08 V, 105 C its input common mode is 1 mV from vcmi at the end of the phi2 hold, and the summing-node island of integrator1 takes about 0.7 nA a side (transfer switches and reset PMOS, measured as for ota2), which moves it up by about 1 mV/us. Leakage is therefore not the cause at period 0.
 
 A clocked run was made from int1_step with the bias cell in place of its ideal sources (reset released at 5 us, then two periods, zero input at 0.6 V). When the reset opens and the Cs1 bottom plates connect to the input, vcmi from the bias cell falls by 62 mV at ff 1.08 V 105 C and by 107 mV at ff 1.32 V, and it takes about a microsecond to recover. The Cs1 top plates are charged against this low vcmi through the stop switches, and the island takes their charge in phi2, so the summing nodes start period 0 well away from the settled vcmi. Later periods in the same run give no measurable dip, so the drift toward period 72 was not reproduced in two periods, and its cause is still open.
-
-.. figure:: ota1_vcmi_kick.png
-
-   vcmi and integrator1's summing-node common mode at the reset release (ngspice, schematic, ff 105 C at both supplies).
 
 Proposed fix. integrator1 must not draw the reset and sampling charge from the bias cell's vcmi line. Either a local cap_cmim reservoir of several pF on vcmi beside the stop switches (beside the 1.9 pF already on vcmi, 10 pF would share the charge down to about a sixth) or a stiffer vcmi output in the bias cell will do. Whichever is chosen must be checked with a clocked bench from the reset release over enough periods to see the drift, at ff, 1.08 V, 105 C and +0.79 VR. The loop benches should then also take the reset release with the bias cell, as the converter does.
