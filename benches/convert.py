@@ -72,7 +72,7 @@ def done_due():
 def write_deck(folder, vin_vr, vdd, vddd):
     stop = done_due() + SETTLE_AFTER_DONE
     saved = ["v(done)", "v(ready)", *(f"v(code{index})" for index in range(CODE_BITS)), "v(a)", "v(b)", "v(strobe)",
-             "i(vanalog)", "v(xadc.vcmi)", "v(xadc.o1p)", "v(xadc.o1n)", "v(xadc.o2p)", "v(xadc.o2n)", *(f"v({node})" for pair in SUMMING.values() for node in pair)]
+             "i(vanalog)", "v(xadc.vcmi)", "v(xadc.vcmo)", "v(xadc.o1p)", "v(xadc.o1n)", "v(xadc.o2p)", "v(xadc.o2n)", *(f"v({node})" for pair in SUMMING.values() for node in pair)]
     deck = f"""* snipe-tally conversion at vin = {vin_vr} VR
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -199,6 +199,25 @@ def common_modes(table):
     return worst
 
 
+def release_modes(table):
+    """Print each OTA's input and output common mode across the release of its reset in period 0 of both halves."""
+    time = measure.column(table, "time")
+    vcmi = measure.column(table, "v(xadc.vcmi)")
+    vcmo = measure.column(table, "v(xadc.vcmo)")
+    outputs = {"ota1": ("xadc.o1p", "xadc.o1n"), "ota2": ("xadc.o2p", "xadc.o2n")}
+    moments = {"in reset": (0, 1, -2e-9), "reset released": (0, 2, -2e-9), "after the first transfer": (0, 4, -2e-9)}
+    for ota, (plus, minus) in SUMMING.items():
+        waves = [measure.column(table, f"v({node})") for node in (plus, minus, *outputs[ota])]
+        for half in range(2):
+            for label, (period, slot, shift) in moments.items():
+                moment = slot_start(half, period, slot) + shift
+                level = [measure.value_at(time, wave, moment) for wave in waves]
+                input_mv = ((level[0] + level[1]) / 2 - measure.value_at(time, vcmi, moment)) * 1e3
+                output_mv = ((level[2] + level[3]) / 2 - measure.value_at(time, vcmo, moment)) * 1e3
+                print(f"{ota} half {half}, {label}: input common mode {input_mv:+.1f} mV from vcmi, "
+                      f"output {output_mv:+.1f} mV from vcmo")
+
+
 def supply_current(table, start, end):
     time = measure.column(table, "time")
     current = measure.column(table, "i(vanalog)")
@@ -231,6 +250,7 @@ def evaluate(table, vin_vr, vdd, vddd):
     print(f"convert: raw count {count}, decoded code {decoded}, code register {code}")
     if decoded != code:
         raise MeasureError(f"the code register holds {code} but the registered bits decode to {decoded}")
+    release_modes(table)
     worst = common_modes(table)
     for ota, distance in worst.items():
         if abs(distance) > CM_LIMIT:

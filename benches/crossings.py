@@ -19,6 +19,13 @@ NOTES = {
                  "Blocks and budgets), because the model INL loses its margin below that gain. A gain_db under 66 dB "
                  "therefore meets its row but not the budget.",
 }
+# Whole conversions at the low supply and hot end, on the sign-off configuration's own corners
+CONVERT_CORNERS = ["tt", "slow", "fast"]
+CONVERT_AT = ["vdd=1.08", "temp=105"]
+CONVERT_INPUTS = [-0.75, 0.0, 0.5]
+CONVERT_FIGURES = ["code", "err_lsb", "model_lsb", "ota1_cm_mv", "ota2_cm_mv", "idd_ua"]
+RELEASE_LINE = re.compile(r"^(ota[12]) half (\d), ([a-z ]+): input common mode ([-+0-9.]+) mV from vcmi, "
+                          r"output ([-+0-9.]+) mV from vcmo$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:,\s|$)")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -31,6 +38,7 @@ def parse_arguments(argv):
     parser.add_argument("--doc", default="doc/crossings.rst")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--bench", action="append", help="run only these benches")
+    parser.add_argument("--convert-jobs", type=int, default=8, help="conversions run side by side")
     return parser.parse_args(argv)
 
 
@@ -93,6 +101,70 @@ def stop_reason(bench, said, folder):
     return reason
 
 
+def run_convert(corner, vin_vr, out):
+    """One conversion at the low supply and hot end of a sign-off corner, with its figures and common modes"""
+    name = f"convert.{corner}.{vin_vr:+.2f}"
+    folder = out / name
+    command = ["signoff", "sim", SIGNOFF_CONFIG, "convert", "--corner", corner, "--samples", "0", "--out", str(folder),
+               "-j", "1"] + [word for at in CONVERT_AT + [f"vin_vr={vin_vr}"] for word in ("--at", at)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (out / f"{name}.log").write_text(" ".join(command) + "\n" + text)
+    run = {"figures": {}, "release": [], "reason": ""}
+    for line in text.splitlines():
+        if line.startswith(f"convert {corner}") and ": " in line and "err_lsb=" in line:
+            run["figures"] = dict(PAIR.findall(line.split(": ", 1)[1] + ", "))
+    for log in sorted(folder.glob("**/command.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = RELEASE_LINE.match(line.strip())
+            if match:
+                run["release"].append(match.groups())
+    if result.returncode != 0 or not run["figures"]:
+        run["figures"] = {}
+        run["reason"] = stop_reason("convert", text.strip(), folder)
+    return run
+
+
+def convert_text(results, rows):
+    """Section of the record for the conversions at 1.08 V and 105 C"""
+    title = "Converter at 1.08 V and 105 C"
+    text = [title, "-" * len(title), "",
+            "One whole conversion at each input and process, with vdd and vddd at 1.08 V, 105 C and the passives "
+            "of the sign-off corner of the same process. code_err is judged against the codes rows (3 LSB) and "
+            "model_lsb against model_agreement (1 LSB).", ""]
+    body, misses = [], []
+    for corner in CONVERT_CORNERS:
+        for vin_vr in CONVERT_INPUTS:
+            run = results[corner, vin_vr]
+            cells = []
+            for figure in CONVERT_FIGURES:
+                value = run["figures"].get(figure, "")
+                limit = {"err_lsb": 3, "model_lsb": 1}.get(figure)
+                if limit is not None and value and max(abs(number) for number in value_numbers(value)) > limit:
+                    misses.append(("convert", corner, figure, value))
+                    value += " (miss)"
+                cells.append(value)
+            body.append([corner, f"{vin_vr:+.2f}"] + cells)
+    text += list_table(["Process", "Input (VR)"] + CONVERT_FIGURES, body)
+    text += ["Input and output common modes of each OTA in period 0 of both halves, in reset, just after the "
+             "reset opens and after the first transfer, in mV from vcmi and vcmo:", ""]
+    release_body = []
+    for corner in CONVERT_CORNERS:
+        for vin_vr in CONVERT_INPUTS:
+            for ota, half, moment, input_mv, output_mv in results[corner, vin_vr]["release"]:
+                release_body.append([corner, f"{vin_vr:+.2f}", ota, half, moment, input_mv, output_mv])
+    if release_body:
+        text += list_table(["Process", "Input (VR)", "OTA", "Half", "Moment", "Input cm (mV)", "Output cm (mV)"],
+                           release_body)
+    for corner in CONVERT_CORNERS:
+        for vin_vr in CONVERT_INPUTS:
+            reason = results[corner, vin_vr]["reason"]
+            if reason:
+                reason = reason.replace("*", "\\*")
+                text += [f"At {corner} and {vin_vr:+.2f} VR the conversion stopped: {reason}", ""]
+    return text, misses
+
+
 def value_numbers(value):
     return [float(part) for part in value.split("..") if NUMBER.match(part)]
 
@@ -139,7 +211,7 @@ def corner_text(corner):
             f"{corner['temp']} C", passives, corner.get("hbt", "typical")]
 
 
-def write_doc(path, corners, benches, results, rows, started, commit, changed):
+def write_doc(path, corners, benches, results, rows, started, commit, changed, converted=None):
     names = [corner["name"] for corner in corners]
     netlist_notes = {run["netlists"] for run in results.values() if run["netlists"]}
     integrator1 = [note for note in netlist_notes if "integrator1" in note]
@@ -196,10 +268,16 @@ def write_doc(path, corners, benches, results, rows, started, commit, changed):
             reason = reason.replace("*", "\\*")
             text += [f"At {name} the run stopped: {reason}", ""]
 
+    if converted is not None:
+        section, convert_misses = convert_text(converted, rows)
+        text += section
+        misses += [(bench, name, figure, value, []) for bench, name, figure, value in convert_misses]
+
     text += ["Misses", "------", ""]
     if misses:
         text += list_table(["Testbench", "Crossing", "Figure", "Value", "Row and limit"],
-                           [[bench, name, figure, value, "; ".join(limit_text(row) for row in missed)]
+                           [[bench, name, figure, value,
+                             "; ".join(limit_text(row) for row in missed) or "codes or model_agreement at 1.08 V, 105 C"]
                             for bench, name, figure, value, missed in misses])
     else:
         text += ["No figure is beyond the limit of its row.", ""]
@@ -237,7 +315,19 @@ def main(argv):
             state = results[job]["reason"] or f"{len(results[job]['figures'])} figures"
             print(f"crossings: {count}/{len(order)} {job[0]} at {job[1]} ({state})", flush=True)
 
-    misses, stops = write_doc(ROOT / arguments.doc, corners, benches, results, rows, started, commit, changed)
+    # Run the conversions, the longest runs, on their own wider pool
+    jobs = [(corner, vin_vr) for corner in CONVERT_CORNERS for vin_vr in CONVERT_INPUTS]
+    converted = {}
+    print(f"crossings: {len(jobs)} conversions at 1.08 V and 105 C, {arguments.convert_jobs} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=arguments.convert_jobs) as pool:
+        futures = {pool.submit(run_convert, corner, vin_vr, out): (corner, vin_vr) for corner, vin_vr in jobs}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            converted[job] = future.result()
+            state = converted[job]["reason"] or "code " + converted[job]["figures"].get("code", "?")
+            print(f"crossings: conversion {count}/{len(jobs)} at {job[0]}, {job[1]:+.2f} VR ({state})", flush=True)
+
+    misses, stops = write_doc(ROOT / arguments.doc, corners, benches, results, rows, started, commit, changed, converted)
     for bench, name, figure, value, _ in misses:
         print(f"crossings: miss {bench}.{figure} = {value} at {name}")
     for bench, name in stops:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of snipe-tally was reviewed before any circuit existed, again after the ready change, and once more before the layout, the model's parameter sources and the serial scaler were built (rows 20 to 22). Each finding below is a failing case worked by hand or with a behavioural calculation on the conversion equations. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan of snipe-tally was reviewed before any circuit existed, again after the ready change, once more before the layout, the model's parameter sources and the serial scaler were built (rows 20 to 22), and last after integrator1 was drawn, when whole conversions were run at points of the supply and temperature ranges that the three corners leave out (rows 23 to 27). Each finding of the first three reviews is a failing case worked by hand or with a behavioural calculation on the conversion equations, and each of the last is a failing case measured in those conversions or in the extracted netlist. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,28 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
      - misses the plan's budget, and a core cut to fit breaks placement, routing and the flow rows
      - The budget is at most 1,200 routed cells and a core of at most 145 by 145 um, and the scaler takes a fixed number of clocks.
      - not built yet: the sequencer still scales in one clock, so the flow rows cover today's one-clock scaler only
+   * - 23
+     - At 105 C the codes drifted as the supply fell: -1531 at -0.75 VR at ss, tt and ff at 1.08 V (5 LSB), and the ratio of integrator1's input step to its reference step fell from -0.74998 to -0.74765. The constant-gm current rises with temperature and vcmo rose with it to 0.628 V at ss, 1.08 V, 105 C, while ota1's devices, sized for the typical current, needed more headroom than the 0.31 V that each output stack has at 1.08 V. ota1's gain at its output extremes fell to 37 dB.
+     - breaks codes_corners inside the specification's range, and the three corners cannot see it
+     - vcmo and vcmi made flat over temperature with weak-inversion diodes. ota1 resized for the hot current: short, wide PMOS sources at 3.1 uA, wide PMOS and NMOS cascodes, a lower folding node. The levels still move with process, 40 mV high at ss.
+     - ota1_swing_gain, ota1_swing_gain_slow_hot and ota1_swing_gain_fast_low_supply (ota1's gain at +-0.22 V about the bias's common mode); codes_slow_hot, codes_fast_low_supply and their model_agreement rows; bias_vcmo_cold, bias_vcmo_hot, bias_vcmi_cold and bias_vcmi_hot, three of which stand in ``signoff/pending`` with their figures
+   * - 24
+     - The sequencer's rounding constant was 25441755 where ceil(1024 x 2^26 / 2701) is 25442236, so 117 magnitudes of N that a conversion can reach rounded one LSB toward zero. N = -4037 gave -1530, not -1531. The logic bench's 1 LSB bound at ten inputs could not see it.
+     - a 1 LSB error at 3% of the codes
+     - The scaler is a module of its own with an exact reciprocal, checked at every count.
+     - the exhaustive scaler test of the logic bench, counted in logic_bench
+   * - 25
+     - The lanes right of the array ran c1p beside sumn, so c1p-sumn was 8.7 fF against 1.8 fF for c1n-sump in the extraction, an output coupled to the opposite summing node on one side only.
+     - unmatched sides, no code moved
+     - Each summing-node lane is shielded by vssa on both sides, on the left, on the right and in the TopMetal1 gaps.
+     - ``tests/test_extracted.py`` prints every coupling from a summing node to the other side's nets with its mirror and fails beyond 1 fF
+   * - 26
+     - ota1_loop, ota1_cm_step, ota2_loop and int1_step took ib, vcmi and vcmo from ideal sources at every corner, so the ota1 rows were measured at an operating point that the converter never has at 105 C.
+     - a check that passes on a circuit that fails
+     - ota1_loop, ota1_cm_step and ota2_loop take their levels and current from the bias cell at the same corner, and so do the model's gains. On the bias cell ota2_loop showed a 31 mV input common-mode error at fast, from charge injection of ota2's CMFB switches and gate leakage of integrator2's summing-side switches, both mended. int1_step still takes ideal levels, because its configuration holds integrator1 alone.
+     - ota1_loop, ota1_cm_step and ota2_loop at every corner and at the crossing rows
+   * - 27
+     - At ff, 1.08 V, 105 C ota1's input common mode sat 39 and 32 mV below vcmi at period 0 of the two halves and drifted to 53 mV by period 72 at +0.79 VR, where convert refuses the run.
+     - the converter stops at a point of the specification's range
+     - At the reset release the Cs1 bottom plates draw charge from the bias cell's vcmi, which dips 62 mV and recovers in about 1 us. The drift toward period 72 is not explained yet. convert prints both OTAs' input and output common modes across the reset release.
+     - codes_fast_low_supply, whose convert run keeps its 50 mV guard; the cause of the drift stands in ``signoff/pending``

@@ -25,7 +25,8 @@ def record(a_bits, b_bits, done_shift=0.0, code=0, ready_at=0.8e-6, strobe_count
     if strobe_count is not None:
         strobes = strobes[:strobe_count]
     names = ["time", "v(done)", "v(ready)", *(f"v(code{index})" for index in range(convert.CODE_BITS)),
-             "v(a)", "v(b)", "v(strobe)", "i(vanalog)", "v(xadc.vcmi)",
+             "v(a)", "v(b)", "v(strobe)", "i(vanalog)", "v(xadc.vcmi)", "v(xadc.vcmo)",
+             "v(xadc.o1p)", "v(xadc.o1n)", "v(xadc.o2p)", "v(xadc.o2n)",
              *(f"v({node})" for pair in convert.SUMMING.values() for node in pair)]
     table = {name: [] for name in names}
     moment = 0.0
@@ -44,6 +45,11 @@ def record(a_bits, b_bits, done_shift=0.0, code=0, ready_at=0.8e-6, strobe_count
             "v(strobe)": VDD if any(start <= moment < start + convert.CLOCK for start in strobes) else 0.0,
             "i(vanalog)": -100e-6,
             "v(xadc.vcmi)": 0.4,
+            "v(xadc.vcmo)": 0.55,
+            "v(xadc.o1p)": 0.56,
+            "v(xadc.o1n)": 0.54,
+            "v(xadc.o2p)": 0.55,
+            "v(xadc.o2n)": 0.55,
         }
         for index in range(convert.CODE_BITS):
             row[f"v(code{index})"] = VDD if moment >= done and (code >> index) & 1 else 0.0

@@ -25,10 +25,10 @@ Both branches keep their 1 uA copy (Mp3, Mp4) and their capacitors.
      - R1, 164 k (seven 45 um segments)
      - Md1, NMOS 4/1 um, weak inversion, about -0.6 mV/K
    * - vcmo
-     - R2, 103 k (four 49.5 um segments)
+     - R2, 88 k (four 42 um segments)
      - Md2, PMOS 1/0.5 um, source and n-well on vcmo_foot, gate and drain on vssa
 
-Md1 is shorter than before, so it sits deeper in weak inversion and falls faster with temperature. Md2 is a short PMOS because its extrapolated VGS is close to 0.55 V, and R2 is sized to put vcmo at 0.55 V at tt. It leaves a small rise of about 20 mV over the range. Md2 needs its own n-well tied to its source, because a well on vdda raises its threshold with the supply. R2 drops from 290 k to 103 k, so the output resistance of vcmo falls by about half.
+Md1 is shorter than before, so it sits deeper in weak inversion and falls faster with temperature. Md2 is a short PMOS because its extrapolated VGS is close to 0.55 V. R2 was first sized for 0.55 V at tt (103 k). It is now 88 k, which puts vcmo 15 mV lower (0.538 V at tt), midway between the saturation limits of ota1's high and low output stacks at ss and ff, 1.08 V and 105 C (see the note on ota1's gain at its output extremes). It leaves a small rise of about 20 mV over the range. Md2 needs its own n-well tied to its source, because a well on vdda raises its threshold with the supply. R2 drops from 290 k to 103 k, so the output resistance of vcmo falls by about half.
 
 Results
 -------
@@ -59,9 +59,19 @@ DC operating points of the schematic with the kit's corner models (tt with typ, 
      - 0.362 to 0.392 V
      - 0.363 to 0.372 V
 
+The table is for R2 = 103 k. With 88 k every vcmo is about 15 mV lower and its rise over temperature about 3 mV smaller. From `signoff sim` of wake_pd on the schematic bias with 88 k: vcmo is 0.538 V at tt, 0.568 V at slow, 0.577 V at ss, 1.08 V, 105 C and 0.501 V at fast, and vcmi 0.399, 0.436, 0.432 and 0.372 V.
+
 The currents (ib1 5.14 uA at tt), the supply current, the wake-up time and ready are unchanged.
 
 Open
 ----
 
-The drift over temperature is gone, but the spread over process is not. The diode's threshold moves by 60 to 80 mV from ss to ff at the same temperature, and every temperature-flat level built from a MOS diode carries that shift. vcmo therefore sits about 40 mV high at ss and 45 mV low at ff, and vcmi about 35 mV high and low. The rows bias_vcmo_cold, bias_vcmo_hot, bias_vcmi_cold and bias_vcmi_hot fail at the slow corner for this reason. Holding ±20 mV over process needs a level whose zero-temperature-coefficient point does not follow the threshold, or a trim.
+The drift over temperature is gone, but the spread over process is not. The diode's threshold moves by 60 to 80 mV from ss to ff at the same temperature, and every temperature-flat level built from a MOS diode carries that shift. vcmo therefore sits about 40 mV high at ss and 45 mV low at ff, and vcmi about 35 mV high and low. At the slow corner, where the rows are judged, vcmo meets its row at -40 C (0.568 V) and misses it by 7 mV at 105 C (0.577 V), and vcmi misses its rows at both ends (0.436 and 0.432 V). Holding ±20 mV over process needs a level whose zero-temperature-coefficient point does not follow the threshold, or a trim.
+
+Three designs of the levels were tried against the process spread, each with the kit's corner models on the schematic:
+
+1. An NMOS diode under a resistor, long or short, in strong or weak inversion. The level is flat over temperature only near 0.40 V, and it moves 60 to 80 mV from ss to ff.
+2. A short PMOS diode in its own n-well under a resistor, the present vcmo. It is flat near 0.50 to 0.55 V, and it moves about 80 mV from ss to ff.
+3. The difference of a weak-inversion and a strong-inversion gate voltage, which cancels the threshold. It is flat over process, but the level it gives is negative, and no such stack that lifts it to 0.40 or 0.55 V fits under 1.08 V.
+
+So bias_vcmo_hot, bias_vcmi_cold and bias_vcmi_hot stay open in ``signoff/pending``.
