@@ -257,7 +257,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1020 570 0 1 {name=l192 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 980 600 0 0 {name=l193 sig_type=std_logic lab=trl}
-C {lab_pin.sym} 1020 630 0 1 {name=l194 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1020 630 0 1 {name=l194 sig_type=std_logic lab=tiep}
 C {lab_pin.sym} 1020 600 0 1 {name=l195 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 600 0 0 {name=MPTCP
 l=0.13u
@@ -269,7 +269,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1170 570 0 1 {name=l196 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1130 600 0 0 {name=l197 sig_type=std_logic lab=trlb}
-C {lab_pin.sym} 1170 630 0 1 {name=l198 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1170 630 0 1 {name=l198 sig_type=std_logic lab=tiep}
 C {lab_pin.sym} 1170 600 0 1 {name=l199 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MNTCN
 l=0.5u
@@ -281,7 +281,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1320 570 0 1 {name=l200 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1280 600 0 0 {name=l201 sig_type=std_logic lab=trl}
-C {lab_pin.sym} 1320 630 0 1 {name=l202 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1320 630 0 1 {name=l202 sig_type=std_logic lab=tien}
 C {lab_pin.sym} 1320 600 0 1 {name=l203 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 600 0 0 {name=MPTCN
 l=0.13u
@@ -293,9 +293,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1470 570 0 1 {name=l204 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1430 600 0 0 {name=l205 sig_type=std_logic lab=trlb}
-C {lab_pin.sym} 1470 630 0 1 {name=l206 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1470 630 0 1 {name=l206 sig_type=std_logic lab=tien}
 C {lab_pin.sym} 1470 600 0 1 {name=l207 sig_type=std_logic lab=vdda}
-T {1/0.5 n with 1/0.13 p tie the shorted bottom plates to vcmo in phi2 and phi4. Left floating, the island of bottom plates and summing nodes kept its common mode only through the bottom-plate parasitics,} 980 642 0 0 0.18 0.18 {layer=8}
+T {1/0.5 n with 1/0.13 p tie the shorted bottom plates to vcmo in phi2, through the tie gate below, and only short them in phi4. Left floating, the island of bottom plates and summing nodes kept its common mode only through the bottom-plate parasitics,} 980 642 0 0 0.18 0.18 {layer=8}
 T {and the top-plate switches pumped it 80 mV above vcmi at ff. Tied, each Cs2 restores it every transfer; the differential charge is still Cs2 times the sampled difference.} 980 662 0 0 0.18 0.18 {layer=8}
 T {Top-plate and reset switches} -60 890 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNSTP
@@ -659,3 +659,226 @@ C {lab_pin.sym} 2100 260 0 0 {name=l188 sig_type=std_logic lab=cmtb}
 C {lab_pin.sym} 2300 160 0 1 {name=l189 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 2300 180 0 1 {name=l190 sig_type=std_logic lab=o2n}
 T {sp feeds the inverting input, so o2p rises when charge leaves sp} 2100 400 0 0 0.25 0.25 {}
+T {Summing-node dummies} -60 2010 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 2140 0 0 {name=MNDUP
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 0 2110 0 1 {name=l301 sig_type=std_logic lab=sp}
+C {lab_pin.sym} -40 2140 0 0 {name=l302 sig_type=std_logic lab=treb}
+C {lab_pin.sym} 0 2170 0 1 {name=l303 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 0 2140 0 1 {name=l304 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 130 2140 0 0 {name=MPDUP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 150 2110 0 1 {name=l305 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 110 2140 0 0 {name=l306 sig_type=std_logic lab=tre}
+C {lab_pin.sym} 150 2170 0 1 {name=l307 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 150 2140 0 1 {name=l308 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 2140 0 0 {name=MNDUN
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 2110 0 1 {name=l309 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 260 2140 0 0 {name=l310 sig_type=std_logic lab=treb}
+C {lab_pin.sym} 300 2170 0 1 {name=l311 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 300 2140 0 1 {name=l312 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 430 2140 0 0 {name=MPDUN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 450 2110 0 1 {name=l313 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 410 2140 0 0 {name=l314 sig_type=std_logic lab=tre}
+C {lab_pin.sym} 450 2170 0 1 {name=l315 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 450 2140 0 1 {name=l316 sig_type=std_logic lab=vdda}
+T {Each dummy matches its transfer switch and closes as that switch opens, so it takes back the channel charge the opening leaves on the floating summing node.} -40 2192 0 0 0.18 0.18 {layer=8}
+T {Bottom-plate tie gate} 700 2010 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2140 0 0 {name=MNQP
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 2110 0 1 {name=l317 sig_type=std_logic lab=tiep}
+C {lab_pin.sym} 700 2140 0 0 {name=l318 sig_type=std_logic lab=q}
+C {lab_pin.sym} 740 2170 0 1 {name=l319 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 740 2140 0 1 {name=l320 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 2140 0 0 {name=MPQP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 890 2110 0 1 {name=l321 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 850 2140 0 0 {name=l322 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 890 2170 0 1 {name=l323 sig_type=std_logic lab=tiep}
+C {lab_pin.sym} 890 2140 0 1 {name=l324 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2140 0 0 {name=MNQN
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 2110 0 1 {name=l325 sig_type=std_logic lab=tien}
+C {lab_pin.sym} 1000 2140 0 0 {name=l326 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1040 2170 0 1 {name=l327 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1040 2140 0 1 {name=l328 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 2140 0 0 {name=MPQN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1190 2110 0 1 {name=l329 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1150 2140 0 0 {name=l330 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1190 2170 0 1 {name=l331 sig_type=std_logic lab=tien}
+C {lab_pin.sym} 1190 2140 0 1 {name=l332 sig_type=std_logic lab=vdda}
+T {1/0.5 n with 1/0.13 p in series with the tie switches, as they are. Closed from phi1 to phi3, so the tie acts in phi2 only.} 700 2192 0 0 0.18 0.18 {layer=8}
+T {In phi4 the bottom plates keep the reference common mode, near 0.6 V, instead of stepping to vcmo, which is 0.5 V at ff and 1.08 V. That step put Cs2 times 0.1 V of common-mode charge on the summing-node island in every phi4.} 700 2212 0 0 0.18 0.18 {layer=8}
+T {Phase latch} 1400 2010 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 2140 0 0 {name=MPL1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1440 2110 0 1 {name=l333 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1400 2140 0 0 {name=l334 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 1440 2170 0 1 {name=l335 sig_type=std_logic lab=l1}
+C {lab_pin.sym} 1440 2140 0 1 {name=l336 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1570 2140 0 0 {name=MPL2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1590 2110 0 1 {name=l337 sig_type=std_logic lab=l1}
+C {lab_pin.sym} 1550 2140 0 0 {name=l338 sig_type=std_logic lab=srefx}
+C {lab_pin.sym} 1590 2170 0 1 {name=l339 sig_type=std_logic lab=l2}
+C {lab_pin.sym} 1590 2140 0 1 {name=l340 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 2140 0 0 {name=MPL3
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1740 2110 0 1 {name=l341 sig_type=std_logic lab=l2}
+C {lab_pin.sym} 1700 2140 0 0 {name=l342 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1740 2170 0 1 {name=l343 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1740 2140 0 1 {name=l344 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1870 2140 0 0 {name=MNL1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1890 2110 0 1 {name=l345 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1850 2140 0 0 {name=l346 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 1890 2170 0 1 {name=l347 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1890 2140 0 1 {name=l348 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 2140 0 0 {name=MNL2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 2110 0 1 {name=l349 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2000 2140 0 0 {name=l350 sig_type=std_logic lab=srefx}
+C {lab_pin.sym} 2040 2170 0 1 {name=l351 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2040 2140 0 1 {name=l352 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2170 2140 0 0 {name=MNL3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2190 2110 0 1 {name=l353 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2150 2140 0 0 {name=l354 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2190 2170 0 1 {name=l355 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2190 2140 0 1 {name=l356 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 2140 0 0 {name=MPL4
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2340 2110 0 1 {name=l357 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2300 2140 0 0 {name=l358 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 2340 2170 0 1 {name=l359 sig_type=std_logic lab=l4}
+C {lab_pin.sym} 2340 2140 0 1 {name=l360 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2470 2140 0 0 {name=MPL5
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2490 2110 0 1 {name=l361 sig_type=std_logic lab=l4}
+C {lab_pin.sym} 2450 2140 0 0 {name=l362 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2490 2170 0 1 {name=l363 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2490 2140 0 1 {name=l364 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 2140 0 0 {name=MNL4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2640 2110 0 1 {name=l365 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2600 2140 0 0 {name=l366 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 2640 2170 0 1 {name=l367 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2640 2140 0 1 {name=l368 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2770 2140 0 0 {name=MNL5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2790 2110 0 1 {name=l369 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2750 2140 0 0 {name=l370 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2790 2170 0 1 {name=l371 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2790 2140 0 1 {name=l372 sig_type=std_logic lab=vssa}
+T {Cross-coupled NOR pair, set by smp and cleared by sref or srefx. Small logic devices, since each gate drives only two switch gates. It holds its state through the idle period 0 and through a held phi2.} 1420 2192 0 0 0.18 0.18 {layer=8}

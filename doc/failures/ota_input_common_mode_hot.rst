@@ -47,3 +47,25 @@ ota1_loop does not show the offset. At ff, 1.08 V, 105 C its input common mode i
 A clocked run was made from int1_step with the bias cell in place of its ideal sources (reset released at 5 us, then two periods, zero input at 0.6 V). When the reset opens and the Cs1 bottom plates connect to the input, vcmi from the bias cell falls by 62 mV at ff 1.08 V 105 C and by 107 mV at ff 1.32 V, and it takes about a microsecond to recover. The Cs1 top plates are charged against this low vcmi through the stop switches, and the island takes their charge in phi2, so the summing nodes start period 0 well away from the settled vcmi. Later periods in the same run give no measurable dip, so the drift toward period 72 was not reproduced in two periods, and its cause is still open.
 
 Proposed fix. integrator1 must not draw the reset and sampling charge from the bias cell's vcmi line. Either a local cap_cmim reservoir of several pF on vcmi beside the stop switches (beside the 1.9 pF already on vcmi, 10 pF would share the charge down to about a sixth) or a stiffer vcmi output in the bias cell will do. Whichever is chosen must be checked with a clocked bench from the reset release over enough periods to see the drift, at ff, 1.08 V, 105 C and +0.79 VR. The loop benches should then also take the reset release with the bias cell, as the converter does.
+
+ota2 in the clocked converter
+-----------------------------
+
+In the whole conversion at ff, 1.08 V, 105 C the summing-node common mode of ota2 fell instead, to 25 mV below vcmi by period 72 and to 53 mV below at phi2 of period 0 of the second half, where convert refused the run. A clocked bench of integrator2 alone reproduced it (ngspice, schematic, bias cell, phase lines from ideal sources through 1 kOhm and the clock driver cells, 10 periods a half plus the last period and the Ci2 exchange, output decisions taken from the output sign). All figures below are from that bench at ff, 105 C, in mV from vcmi at phi2.
+
+Cause. The bias cell puts vcmo at 0.50 V at ff and 1.08 V, while the reference common mode is 0.60 V. In phi3 the Cs2 bottom plates sit at the references, and in phi4 the tie switches take them to vcmo, so every phi4 puts Cs2 times 0.1 V of common-mode charge on the summing-node island. The phi2 transfer pulls the island back toward vcmi. Between these the island settles about 37 mV low at phi2 and about 53 mV low after phi4. In period 0 of the second half integrator2 makes no transfer, so phi2 there reads the level left by phi4 of the last period, with the Ci2 exchange adding about 7 mV. The opening of the transfer switches moves the island by a further 6 mV each time. With the references centred on vcmo in the bench, the island stayed within 10 mV of vcmi and the step at the half change was 6 mV, which confirms the cause.
+
+Fix. A latch set by smp and cleared by sref or srefx gates the bottom-plate tie, so the tie acts in phi2 only. In phi4 the bottom plates are only shorted together and keep the reference common mode, which moves no common-mode charge. Dummy switches of the transfer switch size, driven in antiphase, sit on each summing node and take back the channel charge of the transfer switch opening.
+
+=====================  ==========  ==========  ===========  ===========  =====================
+Bench run              half 0 p1   half 0 p11  half 1 p0    half 1 p11   worst over the run
+=====================  ==========  ==========  ===========  ===========  =====================
+before, 1.08 V         -7.6        -37.2       -60.2        -37.2        64.5
+dummies only, 1.08 V   -15.6       -40.3       -51.3        -40.4        55.9
+fixed, 1.08 V          -15.9       +1.4        +6.7         +1.3         24.2
+fixed, 1.32 V          -21.6       +13.5       +26.4        +13.6        31.6
+=====================  ==========  ==========  ===========  ===========  =====================
+
+The worst column covers the ends of phi1, phi2, phi3 and phi4 of every period. The differential output followed the same decisions before and after the fix.
+
+ota2_loop after the fix (signoff sim, schematic, bias cell) gives an input common mode of +2.0 mV from vcmi at fast, -9.0 mV at tt, -5.7 mV at slow, -5.1 mV at slow and 105 C, and -6.1 mV at fast and -40 C. pd_current at the fast corner is 0.707 uA. The whole conversion at ff, 1.08 V, 105 C has not yet been run with the fix.
