@@ -68,4 +68,13 @@ fixed, 1.32 V          -21.6       +13.5       +26.4        +13.6        31.6
 
 The worst column covers the ends of phi1, phi2, phi3 and phi4 of every period. The differential output followed the same decisions before and after the fix.
 
-ota2_loop after the fix (signoff sim, schematic, bias cell) gives an input common mode of +2.0 mV from vcmi at fast, -9.0 mV at tt, -5.7 mV at slow, -5.1 mV at slow and 105 C, and -6.1 mV at fast and -40 C. pd_current at the fast corner is 0.707 uA. The whole conversion at ff, 1.08 V, 105 C has not yet been run with the fix.
+ota2_loop after the fix (signoff sim, schematic, bias cell) gives an input common mode of +2.0 mV from vcmi at fast, -9.0 mV at tt, -5.7 mV at slow, -5.1 mV at slow and 105 C, and -6.1 mV at fast and -40 C. pd_current at the fast corner is 0.707 uA. Whole conversions at +0.5 VR with the fix, integrator1 extracted (`signoff sim` of convert, commit 55bce98), gave code 1024 at both points and these ota2 input common modes, in mV from vcmi at phi2:
+
+=====================  ==========  ==========  ===========  ===========  ===========  ===========
+Run                    half 0 p0   half 0 p1   half 0 p72   half 1 p0    half 1 p1    half 1 p72
+=====================  ==========  ==========  ===========  ===========  ===========  ===========
+ff, 1.08 V, 105 C      -0.0        -2.4        +20.4        +22.3        +18.4        +20.0
+ff, 1.32 V, 105 C      -0.0        -3.6        +39.0        +41.4        +38.6        +38.7
+=====================  ==========  ==========  ===========  ===========  ===========  ===========
+
+The same two conversions with integrator2 as it was before both fixes gave -46.8 and -44.0 mV at half 1 p0, and the conversion at ff, 1.32 V with only the first fix (the smaller summing-side switches) gave -54.3 mV, beyond convert's 50 mV guard. With the pump gone the island now settles above vcmi, by 20 mV at 1.08 V and 39 mV at 1.32 V, from the gate leakage measured in ota2_loop, so the margin to the guard at ff, 1.32 V, 105 C is 9 mV.
