@@ -140,7 +140,7 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
    * - 26
      - ota1_loop, ota1_cm_step, ota2_loop and int1_step took ib, vcmi and vcmo from ideal sources at every corner, so the ota1 rows were measured at an operating point that the converter never has at 105 C.
      - a check that passes on a circuit that fails
-     - ota1_loop, ota1_cm_step and ota2_loop take their levels and current from the bias cell at the same corner, and so do the model's gains. On the bias cell ota2_loop showed a 31 mV input common-mode error at fast, from charge injection of ota2's CMFB switches and gate leakage of integrator2's summing-side switches, both mended. int1_step still takes ideal levels, because its configuration holds integrator1 alone.
+     - ota1_loop, ota1_cm_step and ota2_loop take their levels and current from the bias cell at the same corner, and so do the model's gains. On the bias cell ota2_loop showed a 31 mV input common-mode error at fast, from charge injection of ota2's CMFB switches and gate leakage of integrator2's summing-side switches, both mended. In the converter the lower vcmo that the bias gives at ff then let integrator2's bottom-plate tie pump the reference common mode onto its summing nodes every period, so the tie now acts in phi2 only. int1_step still takes ideal levels, because its configuration holds integrator1 alone.
      - ota1_loop, ota1_cm_step and ota2_loop at every corner and at the crossing rows
    * - 27
      - At ff, 1.08 V, 105 C ota1's input common mode sat 39 and 32 mV below vcmi at period 0 of the two halves and drifted to 53 mV by period 72 at +0.79 VR, where convert refuses the run.
