@@ -14,7 +14,7 @@ with α = Cs/Ci and x the voltage that Cs sampled (±vin, ±VR or v1). The outpu
 |---|---|---|
 | VR | V | reference, 0.4 |
 | CS1, CI1, CS2, CI2 | F | cap_cmim w and l in the simulated netlist, 1.5 fF/um² and 40 aF/um of perimeter, mean of both sides |
-| GAIN1, GAIN2 | V/V | OTA gain near 1 kHz from the ota1_loop and ota2_loop decks |
+| GAIN1, GAIN2 | V/V | OTA gain near 1 kHz from the ota1_loop and ota2_loop decks, whose ib, vcmi and vcmo come from the bias cell at the same corner, with the outputs at their common mode |
 | UNITY1, UNITY2 | Hz | loop unity-gain frequency from the same decks |
 | TRANSFER | s | 117 ns, two slots less the dead times |
 | OFFSET1 | V | three sigma of ota1's input offset over seeds 1 to 8 of the kit's mismatch models |
