@@ -114,11 +114,14 @@ def run_convert(corner, vin_vr, out):
     for line in text.splitlines():
         if line.startswith(f"convert {corner}") and ": " in line and "err_lsb=" in line:
             run["figures"] = dict(PAIR.findall(line.split(": ", 1)[1] + ", "))
+    # Take the common modes from one log, since signoff may file the same run under two labels
     for log in sorted(folder.glob("**/command.log")):
         for line in log.read_text(errors="replace").splitlines():
             match = RELEASE_LINE.match(line.strip())
             if match:
                 run["release"].append(match.groups())
+        if run["release"]:
+            break
     if result.returncode != 0 or not run["figures"]:
         run["figures"] = {}
         run["reason"] = stop_reason("convert", text.strip(), folder)
@@ -302,7 +305,13 @@ def main(argv):
     commit, changed = git_state()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
 
-    # Start the long benches first so that the three slots stay full
+    # Start the conversions, the longest runs, on a pool of their own beside the short benches
+    jobs = [(corner, vin_vr) for corner in CONVERT_CORNERS for vin_vr in CONVERT_INPUTS]
+    print(f"crossings: {len(jobs)} conversions at 1.08 V and 105 C, {arguments.convert_jobs} at a time", flush=True)
+    convert_pool = ThreadPoolExecutor(max_workers=arguments.convert_jobs)
+    convert_futures = {convert_pool.submit(run_convert, corner, vin_vr, out): (corner, vin_vr) for corner, vin_vr in jobs}
+
+    # Start the long benches first so that the slots stay full
     order = sorted(((bench, corner["name"]) for bench in benches for corner in corners),
                    key=lambda job: (job[0] not in ("ota1_cm_step", "ota1_loop", "ota2_loop", "pd_current"), job))
     results = {}
@@ -315,17 +324,14 @@ def main(argv):
             state = results[job]["reason"] or f"{len(results[job]['figures'])} figures"
             print(f"crossings: {count}/{len(order)} {job[0]} at {job[1]} ({state})", flush=True)
 
-    # Run the conversions, the longest runs, on their own wider pool
-    jobs = [(corner, vin_vr) for corner in CONVERT_CORNERS for vin_vr in CONVERT_INPUTS]
+    # Collect the conversions
     converted = {}
-    print(f"crossings: {len(jobs)} conversions at 1.08 V and 105 C, {arguments.convert_jobs} at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=arguments.convert_jobs) as pool:
-        futures = {pool.submit(run_convert, corner, vin_vr, out): (corner, vin_vr) for corner, vin_vr in jobs}
-        for count, future in enumerate(as_completed(futures), 1):
-            job = futures[future]
-            converted[job] = future.result()
-            state = converted[job]["reason"] or "code " + converted[job]["figures"].get("code", "?")
-            print(f"crossings: conversion {count}/{len(jobs)} at {job[0]}, {job[1]:+.2f} VR ({state})", flush=True)
+    for count, future in enumerate(as_completed(convert_futures), 1):
+        job = convert_futures[future]
+        converted[job] = future.result()
+        state = converted[job]["reason"] or "code " + converted[job]["figures"].get("code", "?")
+        print(f"crossings: conversion {count}/{len(jobs)} at {job[0]}, {job[1]:+.2f} VR ({state})", flush=True)
+    convert_pool.shutdown()
 
     misses, stops = write_doc(ROOT / arguments.doc, corners, benches, results, rows, started, commit, changed, converted)
     for bench, name, figure, value, _ in misses:
