@@ -26,46 +26,50 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The model INL comes from the real-number model with parameters from block simulations at the same corner on those netlists, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure in the table is from one whole run of `.ci/run` on a clean clone of commit e5ffcbb, which ended in SIGNOFF PASS for both configurations and took 53 minutes on eight cores. Its report calls a row "met on the schematic" whenever any block of the run is still a schematic; the run folders show the extracted integrator1 under convert, ota1_loop, ota1_cm_step, noise, model, pd_current and pd_current_split. The schematic column gives integrator1's own schematic figure for the rows that it decides, from `signoff sim --schematic` on the same commit at tt, slow and fast (the converter's codes on the schematic are from the whole run on commit 27e4b8d, before the 125 fF units and the ota1 bias change, and from one schematic conversion at tt and +0.5 VR on commit 1cf5eb1 with the 125 fF units, code 1024).
+integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs, and with them the model's gains, take ib, vcmi and vcmo from the bias cell at the same corner. The model INL comes from the real-number model with parameters from block simulations at the same corner on those netlists, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure in the table is from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which took 93 minutes on eight cores while other simulations shared the machine for part of it and ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. Its report calls a row "met on the schematic" whenever any block of the run is still a schematic, and the run folders show the extracted integrator1 under every bench that holds it. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
 
-| Row | Limit | tt | slow | fast | integrator1 | Schematic (tt, slow, fast) |
-|---|---|---|---|---|---|---|
-| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | extracted | 0 LSB at every input and corner |
-| Model code against the transistor code (model_agreement) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | extracted | 0; 0; 0, 0, 1 LSB (commit 27e4b8d) |
-| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | extracted | 0 LSB in every sample |
-| Active analog current (active_current) | 220 uA at tt | 86.2 uA | 57.5 uA | 130.4 uA | extracted | 85.2, 56.5, 129.1 uA (commit 27e4b8d) |
-| ota1 DC gain (ota1_dc_gain) | at least 60 dB | 77.1 dB | 77.8 dB | 69.3 dB | extracted | 77.1, 77.8, 69.3 dB |
-| ota1 DC gain at ff, 1.08 V, 105 C (ota1_dc_gain_fast_low_supply) | at least 60 dB | | | 67.1 dB | extracted | 67.1 dB |
-| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 84.9° | 86.4° | 82.8° | extracted | 82.8°, 85.5°, 79.6° |
-| ota1 loop unity gain (printed by ota1_loop, no row) | plan: 25 to 35 MHz at tt | 18.2 MHz | 21.9 MHz | 14.9 MHz | extracted | 28.4, 33.6, 24.0 MHz |
-| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 72.3° | 73.0° | 71.6° | extracted | 68.8°, 70.1°, 67.2° |
-| ota1 mismatch, five samples at tt: gain, loop and booster margin | 60 dB, 55°, 55° | 77.0 dB, 84.9°, 71.4° worst | | | extracted | |
-| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.19 us | 2.69 us | extracted | 3.19, 3.19, 3.19 us |
-| integrator1 reference transfer over the reference (integrator1_alpha, signoff/integrator1.toml) | 0.495 to 0.505 | 0.5033 | 0.5030 | 0.5035 | extracted | 0.4998 at tt |
-| ota2 loop phase margin (ota2_phase_margin) | at least 55° | 87.3° | 87.1° | 87.4° | | |
-| ota2 loop phase margin at ss, 1.08 V, 105 C and at ff, 1.32 V, −40 C | at least 55° | | 88.0° | 86.9° | | |
-| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 2.93 us | 3.64 us | 2.71 us | | |
-| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 2.93 us worst | | | | |
-| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | | |
-| Power-down current (power_down_current) | at most 2 uA | 0.015 uA | 0.0012 uA | 0.65 uA | extracted | |
-| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.67 uA | extracted | |
-| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.28 | 0.23 | 0.37 | extracted | 0.30, 0.24, 0.40 |
-| Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | | |
-| Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | | |
-| Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | | |
-| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.46 LSB | 0.45 LSB | 0.48 LSB | extracted | 0.48, 0.47, 0.50 LSB (commit 27e4b8d) |
-| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | | |
-| Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | | |
-| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.284 ns | 0.120 ns | | |
-| Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | | |
+| Row | Limit | tt | slow | fast | Crossing |
+|---|---|---|---|---|---|
+| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | |
+| Code error at −0.75 VR at sh and +0.5 VR at fl (codes_slow_hot, codes_fast_low_supply) | 3 LSB | | | | 0 LSB at sh (−1536) and at fl (1024) |
+| Model code against the transistor code (model_agreement and its two crossing rows) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0 LSB at sh and fl |
+| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | |
+| Active analog current (active_current) | 220 uA at tt | 78.2 uA | 51.8 uA | 119.1 uA | |
+| ota1 DC gain (ota1_dc_gain, ota1_dc_gain_fast_low_supply) | at least 60 dB | 77.4 dB | 78.6 dB | 74.8 dB | 73.5 dB at fl |
+| ota1 DC gain with its outputs 0.22 V each side of the bias's common mode (ota1_swing_gain and its two crossing rows) | at least 60 dB | 76.8 dB | 76.9 dB | 68.0 dB | 67.6 dB at sh, 66.5 dB at fl |
+| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 81.4° | 83.3° | 80.1° | |
+| ota1 loop unity gain (printed by ota1_loop, no row) | plan: 25 to 35 MHz at tt | 18.1 MHz | 15.8 MHz | 20.7 MHz | |
+| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 72.6° | 72.7° | 72.3° | |
+| ota1 mismatch, five samples at tt: gain, loop and booster margin | 60 dB, 55°, 55° | 77.1 dB, 81.2°, 72.1° worst | | | |
+| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.69 us | 3.19 us | |
+| integrator1 reference transfer (integrator1_alpha, signoff/integrator1.toml) | 0.495 to 0.505 | 0.5008 to 0.5009 at tt, slow and fast | | | |
+| ota2 loop phase margin (ota2_phase_margin and its two crossing rows) | at least 55° | 85.3° | 84.8° | 85.0° | 84.8° at ss 105 C, 85.4° at ff −40 C |
+| vcmo from the bias (bias_vcmo_cold, bias_vcmo_hot) | 0.53 to 0.57 V at ss, 1.08 V | 0.538 V | 0.568 V | 0.501 V | 0.577 V at sh (missed, pending) |
+| vcmi from the bias (bias_vcmi_cold, bias_vcmi_hot) | 0.38 to 0.42 V at ss, 1.08 V | 0.399 V | 0.436 V (missed, pending) | 0.372 V | 0.432 V at sh (missed, pending) |
+| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 3.01 us | 3.80 us | 2.70 us | 3.85 us at sh |
+| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 3.01 us worst | | | |
+| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | |
+| Power-down current (power_down_current) | at most 2 uA | 0.014 uA | 0.0011 uA | 0.71 uA | |
+| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.73 uA | |
+| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.25 | 0.21 | 0.33 | |
+| Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | |
+| Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | |
+| Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | |
+| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.52 LSB | 0.48 LSB | 0.46 LSB | |
+| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | |
+| Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | |
+| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.271 ns | 0.111 ns | |
+| Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | |
 
-The drawn integrator1 is 147.6 by 94.7 um (13,973 um²) and its extraction adds 1,208 fF of wiring and plate-to-substrate capacitance in all (signoff run of signoff/integrator1.toml in the same `.ci/run`). About 65 fF of it lies on each summing node and about 100 fF on each output with its Ci1 plates, which lowers ota1's loop unity gain below the plan's budget; the transfer still settles within its window, and `doc/failures/ota1_loop_bandwidth_extracted.rst` gives the figures. The cell passes the kit's KLayout DRC with no errors and matches its schematic in LVS, and the planted layout fault (one Ci1p unit's bottom plate joined to c1n) makes LVS fail. The capacitor array is the plan's 4 by 4 common-centroid array and the input pair is interdigitated, but ota1's current sources, cascodes and boosters are drawn as pairs mirrored about the horizontal axis rather than side by side or interleaved, so a vertical gradient reaches them as an offset, which the two halves of each conversion cancel.
+The levels vcmo and vcmi hold within about 10 mV over temperature at each process, but they carry the shift of their diodes' thresholds from ss to ff, so vcmo is 0.538 V at tt, 0.568 to 0.577 V at ss and 0.501 V at ff. ota1 is sized for that spread and for the bias current at 105 C, and it keeps at least 66 dB at its output extremes at every corner and at both crossings. `doc/failures/bias_levels_temperature.rst` and `doc/failures/ota1_swing_headroom.rst` give the figures and the designs that were tried.
+
+The drawn integrator1 is 149.6 by 94.7 um (14,162 um²), and its extraction adds 1,120 fF of wiring and plate-to-substrate capacitance in all (signoff run of signoff/integrator1.toml in the same `.ci/run`). The cell passes the kit's KLayout DRC with no errors and matches its schematic in LVS, and the planted layout fault (one Ci1p unit's bottom plate joined to c1n) makes LVS fail. Each summing-node lane is shielded with vssa, so every extracted coupling from a summing node to a net of the other side matches its mirror within 1 fF, which a test of the extraction checks. The capacitor array is the plan's 4 by 4 common-centroid array and the input pair is interdigitated, but ota1's current sources, cascodes and boosters are drawn as pairs mirrored about the horizontal axis rather than side by side or interleaved, so a vertical gradient reaches them as an offset, which the two halves of each conversion cancel. ota1's loop unity gain lies below the plan's 25 to 35 MHz because of the extracted load on its summing nodes and outputs, and the transfer still settles within its window (`doc/failures/ota1_loop_bandwidth_extracted.rst`).
 
 ![integrator1](doc/integrator1_layout.png)
 
-Each block's shortest testbench was also run once at five crossings of the specification's ranges (slow and hot, fast and cold, fast and hot at low supply, and both crossings of the passives against the transistors), with integrator1 extracted. `doc/crossings.rst` holds every figure; `make crossings` regenerates it. Two figures miss there: the phase-line late fall is 2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C, against its 1 to 2 ns window. A driver that met the window everywhere moved the code at tt and +0.5 VR by 1 LSB, so it was not kept, and the case stands in `signoff/pending`.
+`doc/crossings.rst` holds each block's shortest testbench at five crossings of the specification's ranges, run on commit e5ffcbb with integrator1 extracted, before the bias, ota1, ota2 and integrator2 changes listed above. It has not been regenerated for the present circuit, so `signoff/pending` lists it. `make crossings` now also runs the converter at ss, tt and ff at 1.08 V and 105 C at the three test inputs. The two crossing rows of the sign-off configuration cover ss at −0.75 VR and ff at +0.5 VR on the present circuit. The phase-line late fall missed its window at two crossings of that record (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C), and a driver that met the window everywhere moved the code at tt and +0.5 VR by 1 LSB, so it was not kept, and the case stands in `signoff/pending`.
 
-convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. In the run on commit e5ffcbb one convert run took about 25 minutes of wall time with eight runs side by side.
+convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. It prints each OTA's input and output common mode across the release of the reset and at phi2 of periods 0, 1 and 72 of both halves, and refuses a run whose input common mode strays more than 50 mV from vcmi. In the run on commit e1c2f8a the worst was 42 mV for ota2 at the fast corner (`doc/failures/ota_input_common_mode_hot.rst`). One convert run took about 36 minutes of wall time with eight runs side by side in that run.
 
 ## Ports
 
@@ -99,7 +103,7 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e5ffcbb ended in SIGNOFF PASS for both, which covers only what the configurations name. The parts that `signoff/pending` lists (two planted faults, the datasheet, the late fall at two crossed corners, the model's capacitor ratios and settling from block transients, and the serial scaler) are not judged by them, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes; the whole `.ci/run` on commit e5ffcbb took 53 minutes on eight cores, most of it in the fourteen convert runs.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other parts that `signoff/pending` lists (two planted faults, the datasheet, the late fall at two crossed corners, the record of the crossed corners, the model's capacitor ratios and settling from block transients, the serial scaler, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs, which ran in three waves, and for part of it other simulations shared the machine.
 
 Draw integrator1 and render its picture:
 
