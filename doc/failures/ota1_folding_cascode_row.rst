@@ -9,4 +9,4 @@ Fix. Each cascode is drawn as two parallel 10/1 um pieces of 4 fingers, which LV
 
 A first try also left MNCP's gate open. At L = 2 um its gate contact line ended 1.2 um short of the via that lifts vbn to Metal3, because the line had relied on the wider 4 um gate to reach it. The line is now drawn out to that via.
 
-Results. integrator1 is DRC clean and matches its schematic, and stays 149.6 by 94.7 um. integrator1_alpha is 0.5008, 0.5008 and 0.5007 at tt, slow and fast (`signoff run` of the integrator1 configuration, extracted). At tt on the extracted cell, ota1_loop gives 75.9 dB of gain, 82.0 degrees of phase margin at a unity gain of 17.6 MHz, and 73.5 degrees of booster phase margin.
+Results. integrator1 is DRC clean and matches its schematic, and stays 149.6 by 94.7 um. integrator1_alpha is 0.5008, 0.5008 and 0.5007 at tt, slow and fast (`signoff run` of the integrator1 configuration, extracted). At tt on the extracted cell of commit f2676b1, before the top sources moved from 3.75 to 3.1 uA, ota1_loop gives 75.9 dB of gain, 82.0 degrees of phase margin at a unity gain of 17.6 MHz, and 73.5 degrees of booster phase margin.
