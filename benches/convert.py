@@ -200,12 +200,15 @@ def common_modes(table):
 
 
 def release_modes(table):
-    """Print each OTA's input and output common mode across the release of its reset in period 0 of both halves."""
+    """Print each OTA's input and output common mode at the ends of slots 0, 1 and 3 of period 0 of both halves.
+
+    integrator1 is reset in slots 0 and 1 of period 0, so these moments span the release of its reset and its first
+    transfer. integrator2 is reset through period 0 of the first half and exchanges Ci2 from slot 2 of the second."""
     time = measure.column(table, "time")
     vcmi = measure.column(table, "v(xadc.vcmi)")
     vcmo = measure.column(table, "v(xadc.vcmo)")
     outputs = {"ota1": ("xadc.o1p", "xadc.o1n"), "ota2": ("xadc.o2p", "xadc.o2n")}
-    moments = {"in reset": (0, 1, -2e-9), "reset released": (0, 2, -2e-9), "after the first transfer": (0, 4, -2e-9)}
+    moments = {"end of slot 0": (0, 1, -2e-9), "end of slot 1": (0, 2, -2e-9), "end of slot 3": (0, 4, -2e-9)}
     for ota, (plus, minus) in SUMMING.items():
         waves = [measure.column(table, f"v({node})") for node in (plus, minus, *outputs[ota])]
         for half in range(2):

@@ -24,7 +24,7 @@ CONVERT_CORNERS = ["tt", "slow", "fast"]
 CONVERT_AT = ["vdd=1.08", "temp=105"]
 CONVERT_INPUTS = [-0.75, 0.0, 0.5]
 CONVERT_FIGURES = ["code", "err_lsb", "model_lsb", "ota1_cm_mv", "ota2_cm_mv", "idd_ua"]
-RELEASE_LINE = re.compile(r"^(ota[12]) half (\d), ([a-z ]+): input common mode ([-+0-9.]+) mV from vcmi, "
+RELEASE_LINE = re.compile(r"^(ota[12]) half (\d), ([a-z0-9 ]+): input common mode ([-+0-9.]+) mV from vcmi, "
                           r"output ([-+0-9.]+) mV from vcmo$")
 FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:,\s|$)")
@@ -149,8 +149,8 @@ def convert_text(results, rows):
                 cells.append(value)
             body.append([corner, f"{vin_vr:+.2f}"] + cells)
     text += list_table(["Process", "Input (VR)"] + CONVERT_FIGURES, body)
-    text += ["Input and output common modes of each OTA in period 0 of both halves, in reset, just after the "
-             "reset opens and after the first transfer, in mV from vcmi and vcmo:", ""]
+    text += ["Input and output common modes of each OTA at the ends of slots 0, 1 and 3 of period 0 of both halves, "
+             "in mV from vcmi and vcmo. integrator1 is reset in slots 0 and 1:", ""]
     release_body = []
     for corner in CONVERT_CORNERS:
         for vin_vr in CONVERT_INPUTS:

@@ -145,5 +145,5 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
    * - 27
      - At ff, 1.08 V, 105 C ota1's input common mode sat 39 and 32 mV below vcmi at period 0 of the two halves and drifted to 53 mV by period 72 at +0.79 VR, where convert refuses the run.
      - the converter stops at a point of the specification's range
-     - At the reset release the Cs1 bottom plates draw charge from the bias cell's vcmi, which dips 62 mV and recovers in about 1 us. The drift toward period 72 is not explained yet. convert prints both OTAs' input and output common modes across the reset release.
+     - At the reset release the Cs1 bottom plates draw charge from the bias cell's vcmi, which dips 62 mV and recovers in about 1 us. The drift toward period 72 is not explained yet. convert prints both OTAs' input and output common modes at the ends of slots 0, 1 and 3 of period 0, which span integrator1's reset release.
      - codes_fast_low_supply, whose convert run keeps its 50 mV guard; the cause of the drift stands in ``signoff/pending``
