@@ -144,7 +144,7 @@ def bit_at(time, values, moment, threshold):
     return 1 if measure.value_at(time, values, moment) > threshold else -1
 
 
-def read_streams(table, vdd):
+def registered_bits(table, vdd):
     """The bits that the sequencer registered, read from the comparator outputs just before each registering edge."""
     time = measure.column(table, "time")
     a_wave, b_wave = measure.column(table, "v(a)"), measure.column(table, "v(b)")
@@ -158,6 +158,12 @@ def read_streams(table, vdd):
             if period >= 1:
                 b_bits[half].append(bit_at(time, b_wave, moment, threshold))
     residue = bit_at(time, b_wave, slot_start(1, HALF_PERIODS, 2) - 2e-9, threshold)
+    return a_bits, b_bits, residue
+
+
+def read_streams(table, vdd):
+    """The registered bits, which must toggle in both halves."""
+    a_bits, b_bits, residue = registered_bits(table, vdd)
     measure.check_toggles("a", a_bits)
     measure.check_toggles("b", [bits[1:] for bits in b_bits])
     return a_bits, b_bits, residue
