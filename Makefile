@@ -10,7 +10,7 @@ CELLS = integrator1 integrator2 comparator bias clock_driver
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlist cosim test convert clean layout picture extract
+.PHONY: all netlist cosim test convert clean layout picture extract area
 
 all: netlist cosim
 
@@ -78,3 +78,9 @@ extract: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUT_GDS) build/netlist/integrator1.spice
 	signoff extract signoff/integrator1.toml integrator1
 	@grep -q '^\.subckt integrator1\b' $@ || { echo "no extracted integrator1 in $@"; exit 1; }
+
+# Area of every analog block, integrator1 as drawn and the others scaled from their devices
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+area: netlist $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) benches/area.py --gds $(LAYOUT_GDS)
