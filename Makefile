@@ -10,7 +10,7 @@ CELLS = integrator1 integrator2 comparator bias clock_driver
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlist cosim test convert clean layout picture extract area
+.PHONY: all netlist cosim test convert clean layout picture extract area plots
 
 all: netlist cosim
 
@@ -84,3 +84,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 area: netlist $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) benches/area.py --gds $(LAYOUT_GDS)
+
+# Datasheet plots, from their own runs at the typical corner, with matplotlib from PyPI in a venv
+PLOTS_VENV = build/plots/venv
+
+plots: all $(LAYOUT_GDS) picture
+	@test -x $(PLOTS_VENV)/bin/python || $(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/python -m pip install --quiet matplotlib
+	$(PLOTS_VENV)/bin/python benches/plots.py

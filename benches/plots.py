@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import convert  # noqa: E402
+import converter  # noqa: E402
+import linearity  # noqa: E402
+import measure  # noqa: E402
+
+CONFIG = "signoff/snipe_tally.toml"
+RUNS = ROOT / "build" / "signoff"
+DOC = ROOT / "doc"
+
+# Name every condition of the typical corner, so that signoff starts no run for another row's conditions
+TYPICAL = ["--corner", "tt", "--samples", "0", "--at", "temp=27", "--at", "vdd=1.2"]
+CONVERT_INPUT = 0.5
+
+
+class PlotError(Exception):
+    pass
+
+
+def simulate(bench, *extra):
+    """Run one bench through signoff at the typical corner."""
+    command = ["signoff", "sim", CONFIG, bench, *TYPICAL, *extra]
+    print(f"plots: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT)
+    if result.returncode != 0:
+        raise PlotError(f"signoff sim {bench} failed with exit code {result.returncode}")
+
+
+def run_folder(bench, condition):
+    folder = RUNS / f"snipe_tally.sim.{bench}" / "spec" / bench / condition
+    if not folder.is_dir():
+        raise PlotError(f"signoff left no run folder {folder}")
+    return folder
+
+
+def inl_curve(parameters, folder):
+    """Each code transition's distance from the best-fit line, in LSB."""
+    program = converter.build(parameters, folder)
+    targets, levels = linearity.transitions(lambda inputs: converter.run(program, inputs, folder), linearity.sweep())
+    levels = [level / linearity.LSB_VR for level in levels]
+    slope, intercept = linearity.best_fit(targets, levels)
+    return targets, [(level - (slope * code + intercept)) / slope for code, level in zip(targets, levels)]
+
+
+def plot_inl(pyplot, folder, out):
+    parameters = converter.read(folder / "model_parameters.json")
+    figure, axes = pyplot.subplots(figsize=(6, 3.2))
+    for label, offset in (("ota1 offset at three sigma", parameters["OFFSET1"]), ("no offset", 0.0)):
+        codes, errors = inl_curve(dict(parameters, OFFSET1=offset), out / label.replace(" ", "_"))
+        print(f"plots: INL {max(abs(error) for error in errors):.3f} LSB with {label}", flush=True)
+        axes.plot(codes, errors, ".", markersize=2, label=label)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title("Model INL at tt, 513 inputs across ±0.8 VR")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "model_inl.png", dpi=100)
+
+
+def plot_integrators(pyplot, folder):
+    table = measure.read_table(folder / "convert.txt")
+    time = measure.column(table, "time")
+    start, end = convert.slot_start(0, 0, 0), convert.done_due()
+    kept = [index for index, moment in enumerate(time) if start - 1e-6 <= moment <= end]
+    if not kept:
+        raise PlotError("the conversion record holds no conversion")
+    figure, axes = pyplot.subplots(figsize=(6, 3.2))
+    for name, (plus, minus) in (("v1", ("v(xadc.o1p)", "v(xadc.o1n)")), ("v2", ("v(xadc.o2p)", "v(xadc.o2n)"))):
+        plus_wave, minus_wave = measure.column(table, plus), measure.column(table, minus)
+        axes.plot([(time[index] - start) * 1e6 for index in kept],
+                  [plus_wave[index] - minus_wave[index] for index in kept], linewidth=0.6, label=name)
+    axes.set_xlabel("time from the first slot (us)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_title(f"Integrator outputs, one conversion at tt, vin = +{CONVERT_INPUT} VR")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "integrator_outputs.png", dpi=100)
+
+
+def plot_wake(pyplot, folder):
+    table = measure.read_table(folder / "wake.txt")
+    time = [moment * 1e6 for moment in measure.column(table, "time")]
+    figure, (levels, currents) = pyplot.subplots(2, 1, figsize=(6, 4), sharex=True)
+    for name in ("vcmi", "vcmo"):
+        levels.plot(time, measure.column(table, name), linewidth=0.8, label=name)
+    for name in ("ib1", "ib2"):
+        currents.plot(time, measure.column(table, name), linewidth=0.8, label=name)
+    levels.set_ylabel("level (V)")
+    currents.set_ylabel("current (uA)")
+    currents.set_xlabel("time (us), pd released at 5 us")
+    levels.set_title("Bias wake-up after the power-down release at tt")
+    for axes in (levels, currents):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "bias_wake.png", dpi=100)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reuse", action="store_true", help="draw from the last runs without simulating")
+    arguments = parser.parse_args()
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as pyplot
+    except ImportError as error:
+        print(f"plots: matplotlib is needed ({error}); run make plots", file=sys.stderr)
+        return 1
+    try:
+        if not arguments.reuse:
+            simulate("wake_pd")
+            simulate("model")
+            simulate("convert", "--at", f"vin_vr={CONVERT_INPUT}")
+        condition = "tt_temp_27.0_vdd_1.2"
+        print("plots: drawing the bias wake-up", flush=True)
+        plot_wake(pyplot, run_folder("wake_pd", condition))
+        print("plots: drawing the model INL", flush=True)
+        scratch = ROOT / "build" / "plots"
+        scratch.mkdir(parents=True, exist_ok=True)
+        plot_inl(pyplot, run_folder("model", condition), scratch)
+        print("plots: drawing the integrator outputs", flush=True)
+        plot_integrators(pyplot, run_folder("convert", f"{condition}_vin_vr_{CONVERT_INPUT}"))
+    except (PlotError, measure.MeasureError, converter.ModelError, linearity.LinearityError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    print("plots: wrote doc/bias_wake.png, doc/model_inl.png and doc/integrator_outputs.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
