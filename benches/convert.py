@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,7 @@ ROOT = Path.cwd()
 COSIM = ROOT / "build" / "cosim" / "sequencer_cosim.so"
 TOP = ROOT / "spice" / "snipe_tally_analog.spice"
 HOOKUP = ROOT / "benches" / "sequencer_hookup.inc"
+SCALER = Path(__file__).resolve().parent.parent / "rtl" / "scaler.sv"
 
 CLOCK = 62.5e-9
 FIRST_EDGE = 31.25e-9
@@ -29,13 +31,23 @@ START = RELEASE + 12e-6
 VR = 0.4
 INPUT_COMMON_MODE = 0.6
 
+
+def scaler_steps(text):
+    """Clocks that the serial scaler takes after the residue, as its RTL declares them."""
+    found = re.findall(r"^\s*localparam int STEPS = (\d+);", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the scaler declares STEPS {len(found)} times, not once")
+    return int(found[0])
+
+
 # Sequencer timing in clock edges: two synchroniser edges and the pending flag put the
-# first slot three edges after the edge that samples start, and done comes 148 periods
-# and two slots later
+# first slot three edges after the edge that samples start, and done comes 148 periods,
+# two slots and the scaler's steps later
 SLOTS_TO_FIRST = 3
 PERIOD_SLOTS = 8
 HALF_PERIODS = 74
-DONE_AFTER_FIRST = 2 * HALF_PERIODS * PERIOD_SLOTS + 2
+SCALING_CLOCKS = scaler_steps(SCALER.read_text())
+DONE_AFTER_FIRST = 2 * HALF_PERIODS * PERIOD_SLOTS + 2 + SCALING_CLOCKS
 SETTLE_AFTER_DONE = 0.5e-6
 
 LINES = ["sin", "sinx", "stop1", "tr1", "sref1", "srefx1", "rst1", "smp2", "stop2", "tr2",

@@ -19,7 +19,6 @@ module snipe_tally_model_tb;
   parameter real TRANSFER = 117e-9;
 
   localparam real CLOCK = 62.5;
-  localparam int CONVERSION_CLOCKS = 2 * 74 * 8 + 8;
 
   logic clk = 1'b0, pd = 1'b1, ready = 1'b0, start = 1'b0;
   logic a, b;
@@ -31,6 +30,9 @@ module snipe_tally_model_tb;
   always #(CLOCK / 2) clk = ~clk;
 
   sequencer logic_part (.*);
+
+  // Allow 148 periods, the residue and the scaler's steps
+  int conversion_clocks = 2 * 74 * 8 + 8 + logic_part.code_scaler.STEPS;
 
   snipe_tally_model #(
     .VR(VR), .CS1(CS1), .CI1(CI1), .CS2(CS2), .CI2(CI2), .GAIN1(GAIN1), .GAIN2(GAIN2),
@@ -46,7 +48,7 @@ module snipe_tally_model_tb;
     wait (!done);
     @(negedge clk) start = 1'b0;
     clocks = 0;
-    while (!done && clocks < CONVERSION_CLOCKS + 16) begin
+    while (!done && clocks < conversion_clocks + 16) begin
       @(negedge clk);
       clocks++;
     end

@@ -1,38 +1,65 @@
-// Code scaler
+// Serial code scaler
 `timescale 1ns / 1ps
 
 module scaler (
   input  logic               clk,
   input  logic               reset_n,
   input  logic               load,
-  input  logic signed [15:0] count,
+  input  logic               clear,
+  input  logic signed [13:0] count,
   output logic        [12:0] code,
-  output logic               valid
+  output logic               busy,
+  output logic               done
 );
 
-  // Round 1024 |N| / 2701 half away from zero as (|N| * SCALE + 2^23) >> 24, which is exact
-  // up to |N| = 13595, beyond the first saturated magnitude of 10803.
-  localparam int SHIFT = 24;
-  localparam logic [22:0] SCALE = 23'd6360559;
+  // Divide 1024 |N| + 1350 by 2701, one restoring step a clock. The floor of that quotient is
+  // round(1024 |N| / 2701) half away from zero, and twelve steps hold it for |N| up to 5695.
+  localparam int STEPS = 12;
+  localparam logic [11:0] DIVISOR = 12'd2701;
 
-  wire negative = count[15];
-  wire [15:0] magnitude = negative ? 16'(-count) : 16'(count);
-  wire [36:0] product = 37'(magnitude[13:0]) * 37'(SCALE) + (37'd1 << (SHIFT - 1));
+  logic negative;
+  logic [11:0] remainder, quotient;
+  logic [3:0] steps;
 
-  // Saturate to 4095 and -4096
-  wire saturated = magnitude[15:14] != 2'd0 || product[36:SHIFT] > 13'd4095;
-  wire [12:0] rounded = saturated ? (negative ? 13'd4096 : 13'd4095) : product[SHIFT + 12:SHIFT];
-  wire [12:0] result = negative ? 13'(-rounded) : rounded;
+  // Form |N| + 1 from the one's complement of a negative count
+  // The dividend is (|N| + 1) * 1024 + 326, so its top eleven bits start the remainder and
+  // the rest start the quotient register, which shifts them out as the quotient shifts in.
+  wire sign = count[13];
+  wire [12:0] magnitude = 13'(count ^ {14{sign}}) + (sign ? 13'd2 : 13'd1);
+  wire [11:0] dividend_low = {magnitude[1:0], 10'd326};
 
-  // Hold the code until the next load
+  // Trial subtraction
+  wire [12:0] shifted = {remainder, quotient[11]};
+  wire [13:0] difference = {1'b0, shifted} - {2'b0, DIVISOR};
+  wire fits = !difference[13];
+
+  assign busy = steps != 4'd0;
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      code <= '0;
-      valid <= 1'b0;
+      negative <= 1'b0;
+      remainder <= '0;
+      quotient <= '0;
+      steps <= '0;
+      done <= 1'b0;
     end else if (load) begin
-      code <= result;
-      valid <= 1'b1;
+      negative <= sign;
+      remainder <= {1'b0, magnitude[12:2]};
+      quotient <= dividend_low;
+      steps <= 4'(STEPS);
+      done <= 1'b0;
+    end else begin
+      if (busy) begin
+        remainder <= fits ? difference[11:0] : shifted[11:0];
+        quotient <= {quotient[10:0], fits};
+        steps <= steps - 4'd1;
+      end
+      if (clear) done <= 1'b0;
+      else if (steps == 4'd1) done <= 1'b1;
     end
   end
+
+  // Apply the sign
+  assign code = negative ? 13'(-{1'b0, quotient}) : {1'b0, quotient};
 
 endmodule

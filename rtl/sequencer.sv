@@ -76,23 +76,26 @@ module sequencer (
   logic signed [7:0] running_sum, running_sum_next;
   logic signed [14:0] triangle, triangle_next;
   logic signed [9:0] rectangle, rectangle_next;
-  logic done_next;
 
   wire signed [7:0] sum_after = running_sum + (a ? 8'sd1 : -8'sd1);
 
   // Scale the raw count to the code
-  // The scaler loads the count on the residue's second slot and writes the code on the edge
-  // that raises done, so its valid output is left open.
-  wire signed [15:0] count = 16'(triangle) + 16'(rectangle) + 16'(rectangle) + (b ? -16'sd1 : 16'sd1);
+  // The scaler takes the count with the residue on the residue's second slot and raises done
+  // when its last step ends. Starts are ignored until then.
+  wire signed [13:0] count = 14'(triangle) + 14'(rectangle) + 14'(rectangle) + (b ? -14'sd1 : 14'sd1);
   wire publish = state == RESIDUE && slot == 3'd1;
+  wire begin_conversion = state == IDLE && pending;
+  logic scaling;
 
   scaler code_scaler (
     .clk     (clk),
     .reset_n (reset_n),
     .load    (publish),
+    .clear   (begin_conversion),
     .count   (count),
     .code    (code),
-    .valid   ()
+    .busy    (scaling),
+    .done    (done)
   );
 
   // Next state
@@ -108,7 +111,6 @@ module sequencer (
     running_sum_next = running_sum;
     triangle_next = triangle;
     rectangle_next = rectangle;
-    done_next = done;
 
     case (state)
       WAKE: begin
@@ -117,6 +119,7 @@ module sequencer (
       end
 
       IDLE: begin
+        if (scaling) pending_next = 1'b0;
         if (pending) begin
           state_next = CONVERT;
           pending_next = 1'b0;
@@ -126,7 +129,6 @@ module sequencer (
           running_sum_next = '0;
           triangle_next = '0;
           rectangle_next = '0;
-          done_next = 1'b0;
         end
       end
 
@@ -161,11 +163,8 @@ module sequencer (
       RESIDUE: begin
         pending_next = 1'b0;
 
-        // Take the residue sign on the second slot and publish the code
-        if (slot == 3'd1) begin
-          done_next = 1'b1;
-          state_next = IDLE;
-        end
+        // Take the residue sign on the second slot and start the scaling
+        if (slot == 3'd1) state_next = IDLE;
       end
 
       default: state_next = WAKE;
@@ -185,7 +184,6 @@ module sequencer (
       running_sum <= '0;
       triangle <= '0;
       rectangle <= '0;
-      done <= 1'b0;
     end else begin
       state <= state_next;
       wake_count <= wake_count_next;
@@ -198,7 +196,6 @@ module sequencer (
       running_sum <= running_sum_next;
       triangle <= triangle_next;
       rectangle <= rectangle_next;
-      done <= done_next;
     end
   end
 

@@ -109,6 +109,11 @@ class ConvertGuardTests(unittest.TestCase):
         with self.assertRaises(MeasureError):
             convert.evaluate(record(alternating, alternating, done_shift=convert.CLOCK), 0.0, VDD, VDD)
 
+    def test_done_without_the_scaling_is_refused(self):
+        with self.assertRaises(MeasureError):
+            convert.evaluate(record(alternating, alternating, done_shift=-convert.CLOCK * convert.SCALING_CLOCKS),
+                             0.0, VDD, VDD)
+
     def test_code_register_that_disagrees_is_refused(self):
         with self.assertRaises(MeasureError):
             convert.evaluate(record(alternating, alternating, code=3), 0.0, VDD, VDD)
@@ -126,6 +131,26 @@ class ConvertGuardTests(unittest.TestCase):
         del table["v(b)"]
         with self.assertRaises(MeasureError):
             convert.evaluate(table, 0.0, VDD, VDD)
+
+
+class ScalerTimingTests(unittest.TestCase):
+
+    def test_steps_are_read_from_the_rtl(self):
+        print("convert guards: reading the scaler's steps from its RTL", flush=True)
+        self.assertEqual(convert.scaler_steps(convert.SCALER.read_text()), convert.SCALING_CLOCKS)
+        self.assertGreaterEqual(convert.SCALING_CLOCKS, 1)
+        self.assertLessEqual(convert.SCALING_CLOCKS, 16)
+
+    def test_done_follows_the_scaling(self):
+        self.assertEqual(convert.DONE_AFTER_FIRST, 2 * 74 * 8 + 2 + convert.SCALING_CLOCKS)
+
+    def test_missing_steps_fail(self):
+        with self.assertRaises(MeasureError):
+            convert.scaler_steps("module scaler;\nendmodule\n")
+
+    def test_repeated_steps_fail(self):
+        with self.assertRaises(MeasureError):
+            convert.scaler_steps("  localparam int STEPS = 12;\n  localparam int STEPS = 13;\n")
 
 
 if __name__ == "__main__":

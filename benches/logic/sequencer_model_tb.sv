@@ -8,8 +8,6 @@ module sequencer_model_tb;
   localparam int LEVELS = 4096;
   localparam real CODE_BOUND = 1.0;
   localparam int WAKE_CLOCKS = 200;
-  // Counted from the edge that samples start: three edges to the first slot, then 148 periods and two slots
-  localparam int DONE_EDGES = 1 + 3 + 2 * 74 * 8 + 2;
   localparam int STROBES = 2 * 74 + 1;
 
   // Inputs as shares of VR, at the ends of the range, the test codes and one LSB either side of 0
@@ -42,6 +40,10 @@ module sequencer_model_tb;
   always #(CLOCK / 2) clk = ~clk;
 
   sequencer logic_part (.*);
+
+  // Count edges from the one that samples start: three to the first slot, then 148 periods,
+  // two slots and the scaler's steps
+  int done_edges = 1 + 3 + 2 * 74 * 8 + 2 + logic_part.code_scaler.STEPS;
 
   // A model with a 70 dB first OTA, a 45 dB second OTA and offsets in every block
   snipe_tally_model #(
@@ -90,7 +92,7 @@ module sequencer_model_tb;
     @(negedge clk) start = 1'b1;
     fell = 0;
     rose = 0;
-    for (int edges = 1; edges <= DONE_EDGES + 16 && rose == 0; edges++) begin
+    for (int edges = 1; edges <= done_edges + 16 && rose == 0; edges++) begin
       @(posedge clk);
       #1;
       if (edges == 4) start = 1'b0;
@@ -99,7 +101,7 @@ module sequencer_model_tb;
     end
 
     if (rose == 0) fail($sformatf("done never rose at %+.4f VR", vin_vr));
-    else if (rose != DONE_EDGES) fail($sformatf("done rose %0d edges after the start, not %0d", rose, DONE_EDGES));
+    else if (rose != done_edges) fail($sformatf("done rose %0d edges after the start, not %0d", rose, done_edges));
     if (strobes != STROBES) fail($sformatf("%0d strobes, not %0d", strobes, STROBES));
     for (int half = 0; half < 2; half++)
       if (a_high[half] == 0 || a_low[half] == 0 || b_high[half] == 0 || b_low[half] == 0)

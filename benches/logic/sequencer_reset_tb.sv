@@ -5,9 +5,10 @@ module sequencer_reset_tb;
 
   localparam real CLOCK = 62.5;
   localparam int WAKE_CLOCKS = 160;
-  localparam int DONE_SLOTS = 2 * 74 * 8 + 2;
+  localparam int RESIDUE_SLOTS = 2 * 74 * 8 + 2;
+  localparam int FULL_SCALE = 5695;
 
-  logic clk = 1'b0, pd = 1'b0, ready = 1'b0, start = 1'b0, a = 1'b0, b = 1'b0;
+  logic clk = 1'b0, pd = 1'b0, ready = 1'b0, start = 1'b0, a, b;
   logic sin, sinx, stop1, tr1, sref1, srefx1, rst1, smp2, stop2, tr2, sref2, srefx2, rst2;
   logic keep, swap, cms, cmt, strobe, done;
   logic [12:0] code;
@@ -17,13 +18,29 @@ module sequencer_reset_tb;
 
   sequencer dut (.*);
 
+  // Done comes after the residue and the scaler's own steps
+  int scaling_clocks = dut.code_scaler.STEPS;
+  int done_slots = RESIDUE_SLOTS + scaling_clocks;
+
   always #(CLOCK / 2) clk = ~clk;
 
   // Alternate the comparator decisions on every strobe so that both streams toggle
-  always @(negedge strobe) begin
-    a <= ~a;
-    b <= ~b;
-  end
+  logic toggle = 1'b0;
+  always @(negedge strobe) toggle <= ~toggle;
+
+  // Or hold both at one rail in each half, and b at the other rail for the residue, for the
+  // largest count of either sign
+  logic full_scale = 1'b0, positive = 1'b0;
+  assign a = full_scale ? positive ^ swap : toggle;
+  assign b = a;
+
+  // Note whether each start edge that the sequencer sees falls inside the scaling
+  int starts_seen = 0, starts_scaling = 0;
+  always @(posedge clk)
+    if (dut.start_edge === 1'b1) begin
+      starts_seen++;
+      if (dut.scaling === 1'b1) starts_scaling++;
+    end
 
   wire [31:0] outputs = {done, code, sin, sinx, stop1, tr1, sref1, srefx1, rst1, smp2, stop2, tr2,
                          sref2, srefx2, rst2, keep, swap, cms, cmt, strobe};
@@ -62,11 +79,52 @@ module sequencer_reset_tb;
         slots = $rtoi(($realtime - first_slot) / CLOCK + 0.5);
       end
       begin
-        #(CLOCK * (DONE_SLOTS + 200));
+        #(CLOCK * (done_slots + 200));
         slots = -1;
       end
     join_any
     disable fork;
+  endtask
+
+  // Start a conversion from idle and return the time of its first slot
+  task automatic begin_conversion(output realtime first_slot);
+    pulse_start();
+    @(posedge stop1);
+    first_slot = $realtime;
+  endtask
+
+  // Run a whole conversion and check when done rose and the code it gave
+  task automatic convert_and_check(input int expected, input string where);
+    realtime first_slot;
+    int slots;
+    begin_conversion(first_slot);
+    slots_to_done(first_slot, slots);
+    if (slots != done_slots) fail($sformatf("%s: done rose %0d clocks after the first slot, not %0d", where, slots, done_slots));
+    #1 if ($signed(code) !== expected) fail($sformatf("%s: code %0d, not %0d", where, $signed(code), expected));
+    $display("logic: %s gives code %0d", where, $signed(code));
+  endtask
+
+  // Reset by pd or a 1 ns dip of ready in the middle of the scaling
+  task automatic reset_during_scaling(input bit by_pd);
+    string where = by_pd ? "pd during the scaling" : "a dip of ready during the scaling";
+    realtime first_slot;
+    begin_conversion(first_slot);
+    @(posedge dut.scaling);
+    repeat (scaling_clocks / 2) @(posedge clk);
+    #7;
+    if (dut.scaling !== 1'b1) fail({where, ": the scaler is not busy"});
+    if (by_pd) pd = 1'b1;
+    else ready = 1'b0;
+    #1;
+    if (!by_pd) ready = 1'b1;
+    check_idle({where, ", just after"});
+    if (code !== 13'd0 || dut.scaling !== 1'b0) fail({where, ": the scaler is not cleared"});
+    if (by_pd) #(CLOCK * 3) pd = 1'b0;
+    repeat (scaling_clocks + 4) @(posedge clk);
+    #1 check_idle({where, ", after the scaling would have ended"});
+    repeat (WAKE_CLOCKS) @(posedge clk);
+    #1 check_idle({where, ", after the wake-up wait"});
+    if (dut.state !== dut.IDLE) fail({where, ": the sequencer is not idle after the wake-up wait"});
   endtask
 
   realtime ready_rise, first_slot;
@@ -110,7 +168,7 @@ module sequencer_reset_tb;
     repeat (100) @(posedge clk);
     pulse_start();
     slots_to_done(first_slot, slots);
-    if (slots != DONE_SLOTS) fail($sformatf("done rose %0d clocks after the first slot, not %0d", slots, DONE_SLOTS));
+    if (slots != done_slots) fail($sformatf("done rose %0d clocks after the first slot, not %0d", slots, done_slots));
     #1 check_known("after done");
     repeat (20) @(posedge clk);
     #1 if (done !== 1'b1 || rst1 !== 1'b1) fail("the start given during the conversion was taken");
@@ -121,7 +179,7 @@ module sequencer_reset_tb;
     #7 ready = 1'b0;
     #1 ready = 1'b1;
     #1 check_idle("just after a 1 ns dip of ready");
-    repeat (DONE_SLOTS) @(posedge clk);
+    repeat (done_slots) @(posedge clk);
     #1 if (done !== 1'b0) fail("done rose after a dip of ready");
 
     // pd resets like ready
@@ -130,6 +188,36 @@ module sequencer_reset_tb;
     pd = 1'b1;
     #1 check_idle("pd high");
     #(CLOCK * 3) pd = 1'b0;
+    repeat (WAKE_CLOCKS + 4) @(posedge clk);
+
+    // pd and a dip of ready in the middle of the scaling reset it too
+    reset_during_scaling(1'b1);
+    reset_during_scaling(1'b0);
+
+    // Take the largest count of both signs through whole conversions
+    full_scale = 1'b1;
+    positive = 1'b1;
+    convert_and_check(2159, $sformatf("the count %+0d", FULL_SCALE));
+    positive = 1'b0;
+    convert_and_check(-2159, $sformatf("the count %+0d", -FULL_SCALE));
+    full_scale = 1'b0;
+
+    // A start whose edge falls on any clock of the scaling is ignored
+    for (int step = 1; step <= scaling_clocks; step++) begin
+      starts_seen = 0;
+      starts_scaling = 0;
+      begin_conversion(first_slot);
+      repeat (RESIDUE_SLOTS + step - 3) @(posedge clk);
+      @(negedge clk);
+      fork
+        pulse_start();
+        slots_to_done(first_slot, slots);
+      join
+      if (slots != done_slots) fail($sformatf("done rose %0d clocks after the first slot, not %0d, with a start at step %0d", slots, done_slots, step));
+      repeat (20) @(posedge clk);
+      #1 if (done !== 1'b1 || rst1 !== 1'b1) fail($sformatf("a start at step %0d of the scaling was taken", step));
+      if (starts_seen != 2 || starts_scaling != 1) fail($sformatf("the start meant for step %0d of the scaling fell outside it", step));
+    end
 
     $display("reset_failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
