@@ -17,9 +17,10 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
 # The core origin sits on the 0.48 um site and 0.42 um track grid, and the margin holds the
-# stock power ring. The core is sized for about 60% utilisation.
-export DIE_AREA = 0 0 242.88 241.92
-export CORE_AREA = 19.2 18.9 223.68 223.02
+# stock power ring. The core is 302 sites by 38 rows of 3.78 um (144.96 by 143.64 um), inside
+# the sequencer's budget of 145 by 145 um.
+export DIE_AREA = 0 0 183.36 181.44
+export CORE_AREA = 19.2 18.9 164.16 162.54
 export PLACE_DENSITY = 0.70
 
 # Tracks on the cells' own grid
@@ -27,9 +28,10 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Clock tree
-# Liberty's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 binds the clock tree too. Dummy loads are left out, because their
+# outputs stay unconnected and the routed timing refuses a driver that has no parasitics.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -dont_use_dummy_load
 
 # Fill without decap cells, which break detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -138,13 +138,20 @@ def time_corner(corner, env):
     return worst_slack(text)
 
 
-def cell_count(metrics_text):
-    # Count every placed cell but the fill
+def final_metric(metrics_text, key):
     metrics = json.loads(metrics_text)
-    key = "finish__design__instance__count__stdcell"
     if key not in metrics:
         raise FlowError(f"the final metrics lack {key}")
-    return int(metrics[key])
+    return metrics[key]
+
+
+def cell_count(metrics_text):
+    # Count every placed cell but the fill
+    return int(final_metric(metrics_text, "finish__design__instance__count__stdcell"))
+
+
+def core_area(metrics_text):
+    return float(final_metric(metrics_text, "finish__design__core__area"))
 
 
 def main():
@@ -159,7 +166,9 @@ def main():
         reports = WORK / "reports" / STAGE_DIR
         violations = route_violations((logs / "5_2_route.log").read_text(),
                                       (reports / "5_route_drc.rpt").read_text())
-        cells = cell_count((logs / "6_report.json").read_text())
+        metrics = (logs / "6_report.json").read_text()
+        cells = cell_count(metrics)
+        area = core_area(metrics)
         slow, slow_checks = time_corner("slow", env)
         fast, fast_checks = time_corner("fast", env)
     except (FlowError, OSError, ValueError) as error:
@@ -168,7 +177,9 @@ def main():
 
     for corner, checks in (("slow", slow_checks), ("fast", fast_checks)):
         print(f"flow: {corner} " + ", ".join(f"{check} {value:.3f} ns" for check, value in checks.items()))
-    print(f"flow: {cells} cells, {(time.monotonic() - start) / 60:.1f} minutes")
+    print(f"flow: {cells} cells on a core of {area:.1f} um2, {(time.monotonic() - start) / 60:.1f} minutes")
+    print(f"cells = {cells}")
+    print(f"core_area_um2 = {area:.1f}")
     print(f"slack_slow_ns = {slow:.3f}")
     print(f"slack_fast_ns = {fast:.3f}")
     print(f"violations = {violations}")

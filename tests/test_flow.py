@@ -142,5 +142,20 @@ class CellCountTests(unittest.TestCase):
             run.cell_count('{"finish__design__instance__count__stdcell": ')
 
 
+class CoreAreaTests(unittest.TestCase):
+
+    def test_known_metrics_give_area(self):
+        metrics = {"finish__design__core__area": 20822.1, "finish__design__die__area": 33268.8}
+        self.assertAlmostEqual(run.core_area(json.dumps(metrics)), 20822.1)
+
+    def test_missing_area_fails(self):
+        with self.assertRaises(FlowError):
+            run.core_area(json.dumps({"finish__design__die__area": 33268.8}))
+
+    def test_unreadable_area_fails(self):
+        with self.assertRaises(ValueError):
+            run.core_area(json.dumps({"finish__design__core__area": "N/A"}))
+
+
 if __name__ == "__main__":
     unittest.main()
