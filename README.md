@@ -26,7 +26,7 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs, and with them the model's gains, take ib, vcmi and vcmo from the bias cell at the same corner. The model INL comes from the real-number model with parameters from block simulations at the same corner on those netlists, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure in the table is from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which took 93 minutes on eight cores while other simulations shared the machine for part of it and ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. Its report calls a row "met on the schematic" whenever any block of the run is still a schematic, and the run folders show the extracted integrator1 under every bench that holds it. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
+integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs, and with them the model's gains, take ib, vcmi and vcmo from the bias cell at the same corner. The model INL comes from the real-number model with parameters from block simulations at the same corner on those netlists, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure in the table but the sequencer's own rows is from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which took 93 minutes on eight cores while other simulations shared the machine for part of it and ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. Its report calls a row "met on the schematic" whenever any block of the run is still a schematic, and the run folders show the extracted integrator1 under every bench that holds it. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl). The sequencer's rows (logic and flow) come from `signoff sim` of those two benches after the serial scaler went in. That change moves done twelve clocks later, and convert, whose done guard now follows it, has not been run on it.
 
 | Row | Limit | tt | slow | fast | Crossing |
 |---|---|---|---|---|---|
@@ -58,8 +58,10 @@ integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and
 | Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.52 LSB | 0.48 LSB | 0.46 LSB | |
 | Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | |
 | Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | |
-| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.271 ns | 0.111 ns | |
+| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.263 ns | 0.104 ns | |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | |
+| Routed sequencer cells, fill excluded (flow_cells) | at most 1,200 | 1,023 | | | |
+| Routed sequencer core area (flow_core_area) | at most 21,025 um² | 20,822 um² | | | |
 
 The levels vcmo and vcmi hold within about 10 mV over temperature at each process, but they carry the shift of their diodes' thresholds from ss to ff, so vcmo is 0.538 V at tt, 0.568 to 0.577 V at ss and 0.501 V at ff. ota1 is sized for that spread and for the bias current at 105 C, and it keeps at least 66 dB at its output extremes at every corner and at both crossings. `doc/failures/bias_levels_temperature.rst` and `doc/failures/ota1_swing_headroom.rst` give the figures and the designs that were tried.
 
@@ -85,7 +87,7 @@ convert also runs the real-number model at the same input, with its parameters t
 | code[12:0] | output | two's complement, one LSB is 2 VR / 4096 (195 uV), valid while done is high |
 | done | output | rises with a new code, falls at the next start or at pd |
 
-After pd falls, or after the supplies ramp up with pd low, the bias raises ready and the sequencer waits 160 clocks (10 us). Give start at least 3 us after the pd release. A start given during the wait is held until the wait ends, and one given during the reset or during a conversion is ignored. A conversion takes 148 periods of 500 ns and two slots of the clock, so done rises 74.1 us after the clock edge that starts it. Expect a valid code only once the supply has been in range for 10 us.
+After pd falls, or after the supplies ramp up with pd low, the bias raises ready and the sequencer waits 160 clocks (10 us). Give start at least 3 us after the pd release. A start given during the wait is held until the wait ends, and one given during the reset or during a conversion is ignored. A conversion takes 148 periods of 500 ns and two slots of the clock for the residue, and the code is then scaled in twelve clocks, one division step a clock. done therefore rises 1,201 clocks (75.06 us) after the clock edge that takes the start, and a start given before done rises is ignored. Expect a valid code only once the supply has been in range for 10 us.
 
 ## Getting started
 
@@ -103,7 +105,7 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other parts that `signoff/pending` lists (two planted faults, the datasheet, the late fall at two crossed corners, the record of the crossed corners, the model's capacitor ratios and settling from block transients, the serial scaler, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs, which ran in three waves, and for part of it other simulations shared the machine.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other parts that `signoff/pending` lists (a planted circuit fault, the datasheet, the late fall at two crossed corners, the record of the crossed corners, the model's capacitor ratios and settling from block transients, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs, which ran in three waves, and for part of it other simulations shared the machine.
 
 Draw integrator1 and render its picture:
 
