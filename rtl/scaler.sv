@@ -25,8 +25,8 @@ module scaler (
   // The dividend is (|N| + 1) * 1024 + 326, so its top eleven bits start the remainder and
   // the rest start the quotient register, which shifts them out as the quotient shifts in.
   wire sign = count[13];
-  wire [12:0] magnitude = 13'(count ^ {14{sign}}) + (sign ? 13'd2 : 13'd1);
-  wire [11:0] dividend_low = {magnitude[1:0], 10'd326};
+  wire [12:0] magnitude_plus_one = 13'(count ^ {14{sign}}) + (sign ? 13'd2 : 13'd1);
+  wire [11:0] dividend_low = {magnitude_plus_one[1:0], 10'd326};
 
   // Trial subtraction
   wire [12:0] shifted = {remainder, quotient[11]};
@@ -44,7 +44,7 @@ module scaler (
       done <= 1'b0;
     end else if (load) begin
       negative <= sign;
-      remainder <= {1'b0, magnitude[12:2]};
+      remainder <= {1'b0, magnitude_plus_one[12:2]};
       quotient <= dividend_low;
       steps <= 4'(STEPS);
       done <= 1'b0;
