@@ -10,3 +10,5 @@ Fix. The scaler is now a module of its own (rtl/scaler.sv). It computes (|N| × 
 The module takes the count on a load strobe and writes the code on the same clock edge, so the sequencer keeps its timing and raises done on that edge. Its valid output rises with the first code after reset. A serial scaler can keep the same ports and take a fixed number of clocks instead.
 
 Codes moved. The fix raised the magnitude of the code by one LSB at 234 counts within |N| <= 5695 (117 magnitudes, each with both signs), and at 838 counts over the whole 16-bit count. The old constant, put back into the new module, fails the exhaustive test with 840 failed checks: those 838 counts, and the load of N = -4037 and the code-hold check that follow the sweep. The bench's decoder in Python (benches/measure.py) already rounded half away from zero, and a unit test now compares it with the integer form at every 16-bit count.
+
+Later change. The one-clock scaler was replaced by a serial one (see the note on the sequencer's area), which takes the count on a load strobe and raises its own done twelve clocks later. The same testbench now checks it at every count from -5695 to 5695, the counts that a conversion can give, and the serial scaler does not saturate, because those counts stay within its twelve quotient bits.
