@@ -121,7 +121,7 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
      - A serial scaler cannot bring the sequencer to 800 cells and a 120 by 120 um core, because the flip-flops alone take about 5,000 um².
      - misses the plan's budget, and a core cut to fit breaks placement, routing and the flow rows
      - The budget is at most 1,200 routed cells and a core of at most 145 by 145 um, and the scaler takes a fixed number of clocks.
-     - not built yet: the sequencer still scales in one clock, so the flow rows cover today's one-clock scaler only
+     - flow_cells and flow_core_area (1,023 cells on a 144.96 by 143.64 um core in ``signoff sim`` of the flow bench on the serial scaler); the done guards of convert, the logic bench and the model testbench, which read the scaler's step count from the RTL
    * - 23
      - At 105 C the codes drifted as the supply fell: -1531 at -0.75 VR at ss, tt and ff at 1.08 V (5 LSB), and the ratio of integrator1's input step to its reference step fell from -0.74998 to -0.74765. The constant-gm current rises with temperature and vcmo rose with it to 0.628 V at ss, 1.08 V, 105 C, while ota1's devices, sized for the typical current, needed more headroom than the 0.31 V that each output stack has at 1.08 V. ota1's gain at its output extremes fell to 37 dB.
      - breaks codes_corners inside the specification's range, and the three corners cannot see it
