@@ -1,16 +1,22 @@
 integrator1 output step of one reference transfer each way
 
-.param vcmi=0.4 vcmo=0.55 period=500n slot=62.5n
+.param period=500n slot=62.5n
 .param ta={10*period} tb={11*period}
 
-* supplies and bias stand-ins
+* supplies
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-iib ib 0 5u
-vcmis vcmis 0 {vcmi}
-rcmi vcmis vcmi 5k
-vcmos vcmos 0 {vcmo}
-rcmo vcmos vcmo 5k
+
+* bias cell on a supply of its own, as in the loop decks
+* ib2 feeds a copy of ota2's input diode, and the levels carry the analog top's wire loads.
+vddb vddb 0 {vdd}
+xbias vddb vssa low high vcmi vcmo ib1 ib2 ready bias
+vsib ib ib1 0
+xib2 ib2 ib2 vddb vddb sg13_lv_pmos w=10u l=1u ng=1 m=1
+cready ready 0 5f
+cwire_vcmi vcmi 0 60f
+cwire_vcmo vcmo 0 60f
+cwire_ib ib 0 20f
 
 * zero input, reference through its source impedance
 vins ins 0 0.6
@@ -89,7 +95,7 @@ x1 vdda vssa vssa high vcmi vcmo ib inp inn refp refn o1p o1n o1p o1n
 cnextp o1p 0 105f
 cnextn o1n 0 105f
 
-.save v(o1p) v(o1n) v(refp) v(refn) v(vcmo)
+.save v(o1p) v(o1n) v(refp) v(refn) v(vcmi) v(vcmo) i(vsib)
 
 .control
 set num_threads=1
@@ -113,12 +119,14 @@ let b0 = -1
 let b1 = -1
 let ref = -1
 let ocm = -1
+let cmo = -1
 meas tran a0 find od at=5.3u
 meas tran a1 find od at=5.499u
 meas tran b0 find od at=5.8u
 meas tran b1 find od at=5.999u
 meas tran ref find vr at=5.37u
 meas tran ocm find oc at=5.999u
+meas tran cmo find v(vcmo) at=5.999u
 let stepa = a1 - a0
 let stepb = b1 - b0
 let alpha = (stepa - stepb) / (2 * ref)
@@ -127,7 +135,7 @@ if alpha < 0
 end
 let stepamv = stepa * 1e3
 let stepbmv = stepb * 1e3
-let ocmmv = (ocm - v(vcmo)[0]) * 1e3
+let ocmmv = (ocm - cmo) * 1e3
 echo "int1_step: steps $&stepamv and $&stepbmv mV for a $&ref V reference, output common mode $&ocmmv mV from vcmo"
 
 * refuse steps that are not one transfer each way
@@ -145,6 +153,11 @@ if abs(ocmmv) > 50
 end
 echo "alpha = $&alpha"
 echo "step_mv = $&stepamv"
+echo "ref_v = $&ref"
+echo "start_a_v = $&a0"
+echo "end_a_v = $&a1"
+echo "start_b_v = $&b0"
+echo "end_b_v = $&b1"
 quit 0
 .endc
 .end
