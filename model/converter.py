@@ -19,10 +19,8 @@ TOP = "snipe_tally_model_tb"
 # its settling error lie far below a double's resolution of a code.
 IDEAL = {
     "VR": 0.4,
-    "CS1": 250e-15,
-    "CI1": 500e-15,
-    "CS2": 100e-15,
-    "CI2": 200e-15,
+    "ALPHA1": 0.5,
+    "ALPHA2": 0.5,
     "GAIN1": 1e12,
     "GAIN2": 1e12,
     "OFFSET1": 0.0,
@@ -33,7 +31,8 @@ IDEAL = {
     "UNITY2": 1e15,
     "TRANSFER": 117e-9,
 }
-POSITIVE = {"VR", "CS1", "CI1", "CS2", "CI2", "UNITY1", "UNITY2", "TRANSFER"}
+POSITIVE = {"VR", "ALPHA1", "ALPHA2", "UNITY1", "UNITY2", "TRANSFER"}
+ALPHA_LIMIT = 2.0
 OFFSET_LIMIT = 0.1
 CONVERSION_LIMIT_S = 600
 
@@ -62,6 +61,8 @@ def check(parameters):
             raise ModelError(f"model parameter {name} is not finite")
         if name in POSITIVE and value <= 0:
             raise ModelError(f"model parameter {name} must be positive, not {value}")
+        if name.startswith("ALPHA") and value >= ALPHA_LIMIT:
+            raise ModelError(f"model parameter {name} of {value} is not below {ALPHA_LIMIT}")
         if name.startswith("GAIN") and value <= 1:
             raise ModelError(f"model parameter {name} must exceed 1, not {value}")
         if name.startswith("OFFSET") and abs(value) > OFFSET_LIMIT:

@@ -10,20 +10,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OTA1_LOOP = ROOT / "benches" / "ota1_loop.sp"
 OTA2_LOOP = ROOT / "benches" / "ota2_loop.sp"
+INT1_STEP = ROOT / "benches" / "int1_step.sp"
+INT2_STEP = ROOT / "benches" / "int2_step.sp"
+CLOCK_DEAD = ROOT / "benches" / "clock_dead.sp"
 
 VR = 0.4
-
-# cap_cmim density and fringe, from the kit's figures
-AREA_F_PER_M2 = 1.5e-3
-PERIMETER_F_PER_M = 40e-12
-SIDE_MISMATCH = 0.01
 
 # Mismatch draw of ota1's input offset
 SEEDS = range(1, 9)
 OFFSET_SIGMAS = 3.0
 
-# Transfer window for settling: two slots less the dead times and the edges
-TRANSFER = 117e-9
+# A transfer lasts two slots, shortened by the driver's dead time at its start
+# and lengthened by the fall delay of its early line at its end
+SLOT = 62.5e-9
+
+# Step figures that the integrator decks print
+STEPS = ["ref_v", "start_a_v", "end_a_v", "start_b_v", "end_b_v"]
 
 # End of the ota1_loop transient, in phi2 after the reset, where the summing
 # nodes hold the input offset
@@ -80,57 +82,6 @@ def subcircuits(text):
         elif current is not None:
             blocks[current].append(words)
     return blocks
-
-
-def mim(words):
-    """Capacitance of one cap_cmim instance line."""
-    values = {}
-    for word in words:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            values[key.lower()] = value
-    if "w" not in values or "l" not in values:
-        raise ExtractError(f"{words[0]} has no w or l")
-    width, length = spice_number(values["w"]), spice_number(values["l"])
-    copies = spice_number(values.get("m", "1"))
-    if width <= 0 or length <= 0 or copies < 1:
-        raise ExtractError(f"{words[0]} has w = {width}, l = {length}, m = {copies}")
-    return copies * (AREA_F_PER_M2 * width * length + PERIMETER_F_PER_M * 2 * (width + length))
-
-
-# Plates of each capacitor, by the integrators' own nets, which keep their names
-# when the cell is extracted from its layout
-PLATES = {
-    "integrator1": {("CS1", "p"): ("tpp", "bpp"), ("CS1", "n"): ("tpn", "bpn"),
-                    ("CI1", "p"): ("sump", "c1p"), ("CI1", "n"): ("sumn", "c1n")},
-    "integrator2": {("CS2", "p"): ("tp", "bp"), ("CS2", "n"): ("tn", "bn"),
-                    ("CI2", "p"): ("cps", "cpo"), ("CI2", "n"): ("cns", "cno")},
-}
-
-
-def capacitors(netlist_text):
-    """Cs1, Ci1, Cs2 and Ci2 for one side, each the mean of its two sides, summed over the cap_cmim units between their plates."""
-    blocks = subcircuits(netlist_text)
-    found = {}
-    for cell, plates in PLATES.items():
-        if cell not in blocks:
-            raise ExtractError(f"the netlist has no subcircuit {cell}")
-        sides = {}
-        for words in blocks[cell]:
-            if len(words) < 4 or words[3].lower() != "cap_cmim":
-                continue
-            terminals = (words[1].lower(), words[2].lower())
-            for key, pair in plates.items():
-                if terminals == pair:
-                    sides[key] = sides.get(key, 0.0) + mim(words)
-        for name in sorted({key[0] for key in plates}):
-            plus, minus = sides.get((name, "p")), sides.get((name, "n"))
-            if plus is None or minus is None:
-                raise ExtractError(f"{cell} lacks a cap_cmim {name} on one side")
-            if abs(plus - minus) > SIDE_MISMATCH * (plus + minus) / 2:
-                raise ExtractError(f"{name} differs between sides: {plus * 1e15:.2f} and {minus * 1e15:.2f} fF")
-            found[name] = (plus + minus) / 2
-    return found
 
 
 def flat(netlist_text, cell="integrator1", child="ota1"):
@@ -260,34 +211,87 @@ quit 0
 """
 
 
+def alpha(steps, gain, shortfall=0.0):
+    """Cs over Ci that makes the model's charge equation give both simulated reference steps.
+
+    steps holds the reference and the output before and after a transfer of +VR (a) and of
+    -VR (b). The offset cancels between the two steps, and the output sign is taken from them.
+    Each step is first scaled up by the share that the model's settling leaves out, so that the
+    model with this alpha, its gain and its settling lands on the simulated output.
+    """
+    reference, start_a, end_a, start_b, end_b = (steps[name] for name in STEPS)
+    if reference <= 0 or gain <= 1 or not 0 <= shortfall < 1:
+        raise ExtractError(f"a reference of {reference} V, a gain of {gain} or a settling shortfall of "
+                           f"{shortfall} gives no alpha")
+    end_a = start_a + (end_a - start_a) / (1 - shortfall)
+    end_b = start_b + (end_b - start_b) / (1 - shortfall)
+    sign = 1.0 if end_a - start_a > end_b - start_b else -1.0
+    rise = sign * ((end_a - start_a) - (end_b - start_b))
+    return rise * (1 + 1 / gain) / (2 * reference - sign * (end_a - end_b) / gain)
+
+
+def transfer_window(dead_ns, fall_ns):
+    """Time for which a transfer switch conducts, from the driver's edges at this corner."""
+    if dead_ns <= 0 or fall_ns <= 0:
+        raise ExtractError(f"driver edges of {dead_ns} and {fall_ns} ns are out of order")
+    return 2 * SLOT - dead_ns * 1e-9 + fall_ns * 1e-9
+
+
+def integrator1_deck(deck, netlist_text):
+    """A deck around integrator1 as x1, with its inner nets named as the netlist has them."""
+    body = inner_names(deck_body(deck), netlist_text)
+    missing = dangling(body, netlist_text)
+    if missing:
+        raise ExtractError(f"{deck.name} reaches nets that integrator1 does not have: {', '.join(missing)}")
+    return body
+
+
+def loop(folder, header, netlist, body, name):
+    """OTA gain in dB and loop unity gain in MHz from a loop deck."""
+    print(f"model: running {name}", flush=True)
+    gain_db, unity_mhz = require(simulate(folder, name, header, netlist, body), ["gain_db", "ugf_mhz"], name)
+    if unity_mhz <= 0:
+        raise ExtractError(f"{name} gave a loop unity gain of {unity_mhz} MHz")
+    print(f"model: {name}: {gain_db:.2f} dB, loop unity gain {unity_mhz:.2f} MHz")
+    return gain_db, unity_mhz
+
+
 def extract(folder, seeds=SEEDS):
     """Model parameters at the corner that signoff gives, with a record of where each came from."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(environment("HEADER"))
     netlist = Path(environment("NETLIST"))
-
-    # Capacitors
-    caps = capacitors(netlist.read_text())
-    for name, value in caps.items():
-        print(f"model: {name} = {value * 1e15:.2f} fF")
-
-    # Loop gain of each integrator in its integrating phase
     netlist_text = netlist.read_text()
-    print("model: running ota1_loop", flush=True)
-    loop1 = inner_names(deck_body(OTA1_LOOP), netlist_text)
-    missing = dangling(loop1, netlist_text)
-    if missing:
-        raise ExtractError(f"ota1_loop reaches nets that integrator1 does not have: {', '.join(missing)}")
-    gain1_db, unity1_mhz = require(simulate(folder, "ota1_loop", header, netlist, loop1),
-                                   ["gain_db", "ugf_mhz"], "ota1_loop")
-    print("model: running ota2_loop", flush=True)
-    gain2_db, unity2_mhz = require(simulate(folder, "ota2_loop", header, netlist, deck_body(OTA2_LOOP)),
-                                   ["gain_db", "ugf_mhz"], "ota2_loop")
-    if unity1_mhz <= 0 or unity2_mhz <= 0:
-        raise ExtractError("a loop unity-gain frequency is not positive")
-    print(f"model: ota1 {gain1_db:.2f} dB, loop unity gain {unity1_mhz:.2f} MHz")
-    print(f"model: ota2 {gain2_db:.2f} dB, loop unity gain {unity2_mhz:.2f} MHz")
+
+    # Gain and loop unity gain of each OTA in its integrating phase
+    gain1_db, unity1_mhz = loop(folder, header, netlist, integrator1_deck(OTA1_LOOP, netlist_text), "ota1_loop")
+    gain2_db, unity2_mhz = loop(folder, header, netlist, deck_body(OTA2_LOOP), "ota2_loop")
+    gain1, gain2 = 10 ** (gain1_db / 20), 10 ** (gain2_db / 20)
+
+    # Transfer window from one phase-line driver
+    print("model: running clock_dead", flush=True)
+    dead_ns, fall_ns = require(simulate(folder, "clock_dead", header, netlist, deck_body(CLOCK_DEAD)),
+                               ["dead_ns", "fall_ns"], "clock_dead")
+    transfer = transfer_window(dead_ns, fall_ns)
+    print(f"model: dead time {dead_ns:.2f} ns, early fall {fall_ns:.2f} ns, transfer {transfer * 1e9:.2f} ns")
+
+    # Share of each step that first-order settling leaves out
+    shortfall1 = math.exp(-2 * math.pi * unity1_mhz * 1e6 * transfer)
+    shortfall2 = math.exp(-2 * math.pi * unity2_mhz * 1e6 * transfer)
+
+    # Reference transfer of each integrator on its transistors
+    alphas = {}
+    steps_decks = (("int1_step", integrator1_deck(INT1_STEP, netlist_text), gain1, shortfall1),
+                   ("int2_step", deck_body(INT2_STEP), gain2, shortfall2))
+    for name, body, gain, shortfall in steps_decks:
+        print(f"model: running {name}", flush=True)
+        figures = simulate(folder, name, header, netlist, body)
+        steps = dict(zip(STEPS, require(figures, STEPS, name)))
+        alphas[name] = alpha(steps, gain, shortfall)
+        print(f"model: {name}: steps {(steps['end_a_v'] - steps['start_a_v']) * 1e3:+.3f} and "
+              f"{(steps['end_b_v'] - steps['start_b_v']) * 1e3:+.3f} mV for {steps['ref_v']:.4f} V, "
+              f"alpha {alphas[name]:.5f} with the gain term")
 
     # Input offset of ota1 over fixed seeds
     circuit = inner_names(deck_body(OTA1_LOOP, until_control=True), netlist_text) + offset_control()
@@ -309,27 +313,28 @@ def extract(folder, seeds=SEEDS):
 
     parameters = {
         "VR": VR,
-        "CS1": caps["CS1"],
-        "CI1": caps["CI1"],
-        "CS2": caps["CS2"],
-        "CI2": caps["CI2"],
-        "GAIN1": 10 ** (gain1_db / 20),
-        "GAIN2": 10 ** (gain2_db / 20),
+        "ALPHA1": alphas["int1_step"],
+        "ALPHA2": alphas["int2_step"],
+        "GAIN1": gain1,
+        "GAIN2": gain2,
         "OFFSET1": OFFSET_SIGMAS * sigma,
         "OFFSET2": 0.0,
         "OFFSET_A": 0.0,
         "OFFSET_B": 0.0,
         "UNITY1": unity1_mhz * 1e6,
         "UNITY2": unity2_mhz * 1e6,
-        "TRANSFER": TRANSFER,
+        "TRANSFER": transfer,
     }
     record = {
         "gain1_db": gain1_db,
         "gain2_db": gain2_db,
         "unity1_mhz": unity1_mhz,
         "unity2_mhz": unity2_mhz,
-        "alpha1": caps["CS1"] / caps["CI1"],
-        "alpha2": caps["CS2"] / caps["CI2"],
+        "alpha1": alphas["int1_step"],
+        "alpha2": alphas["int2_step"],
+        "transfer_ns": transfer * 1e9,
+        "shortfall1": shortfall1,
+        "shortfall2": shortfall2,
         "offset1_sigma_mv": sigma * 1e3,
         "offset1_mean_mv": statistics.mean(offsets) * 1e3,
         "offset1_mv": OFFSET_SIGMAS * sigma * 1e3,

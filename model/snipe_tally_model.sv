@@ -3,10 +3,8 @@
 
 module snipe_tally_model #(
   parameter real VR = 0.4,
-  parameter real CS1 = 250e-15,
-  parameter real CI1 = 500e-15,
-  parameter real CS2 = 100e-15,
-  parameter real CI2 = 200e-15,
+  parameter real ALPHA1 = 0.5,
+  parameter real ALPHA2 = 0.5,
   parameter real GAIN1 = 1e12,
   parameter real GAIN2 = 1e12,
   parameter real OFFSET1 = 0.0,
@@ -36,8 +34,6 @@ module snipe_tally_model #(
 );
 
   localparam real PI = 3.14159265358979;
-  localparam real ALPHA1 = CS1 / CI1;
-  localparam real ALPHA2 = CS2 / CI2;
 
   // Share of each step still missing at the end of a transfer, from first-order settling
   localparam real SHORTFALL1 = $exp(-2.0 * PI * UNITY1 * TRANSFER);
@@ -67,8 +63,8 @@ module snipe_tally_model #(
 
   // Reject parameters that no block simulation can give
   initial begin
-    if (!(VR > 0.0) || !(CS1 > 0.0) || !(CI1 > 0.0) || !(CS2 > 0.0) || !(CI2 > 0.0))
-      $fatal(1, "snipe_tally_model: reference and capacitors must be positive");
+    if (!(VR > 0.0) || !(ALPHA1 > 0.0) || !(ALPHA2 > 0.0))
+      $fatal(1, "snipe_tally_model: reference and capacitor ratios must be positive");
     if (!(GAIN1 > 1.0) || !(GAIN2 > 1.0))
       $fatal(1, "snipe_tally_model: OTA gains must exceed 1");
     if (!(UNITY1 > 0.0) || !(UNITY2 > 0.0) || !(TRANSFER > 0.0))

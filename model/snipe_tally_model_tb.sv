@@ -4,10 +4,8 @@
 module snipe_tally_model_tb;
 
   parameter real VR = 0.4;
-  parameter real CS1 = 250e-15;
-  parameter real CI1 = 500e-15;
-  parameter real CS2 = 100e-15;
-  parameter real CI2 = 200e-15;
+  parameter real ALPHA1 = 0.5;
+  parameter real ALPHA2 = 0.5;
   parameter real GAIN1 = 1e12;
   parameter real GAIN2 = 1e12;
   parameter real OFFSET1 = 0.0;
@@ -33,7 +31,7 @@ module snipe_tally_model_tb;
   sequencer logic_part (.*);
 
   snipe_tally_model #(
-    .VR(VR), .CS1(CS1), .CI1(CI1), .CS2(CS2), .CI2(CI2), .GAIN1(GAIN1), .GAIN2(GAIN2),
+    .VR(VR), .ALPHA1(ALPHA1), .ALPHA2(ALPHA2), .GAIN1(GAIN1), .GAIN2(GAIN2),
     .OFFSET1(OFFSET1), .OFFSET2(OFFSET2), .OFFSET_A(OFFSET_A), .OFFSET_B(OFFSET_B),
     .UNITY1(UNITY1), .UNITY2(UNITY2), .TRANSFER(TRANSFER)
   ) analog_part (.*);

@@ -79,6 +79,18 @@ class ModelCodeTests(unittest.TestCase):
         self.assertEqual(fast, 1024)
 
 
+    def test_alpha1_halved_moves_codes(self):
+        # alpha1 enters the code through the factor 2 on B, so half of it must show and 0.2% must not
+        print("model: alpha1 of 0.25 moves the codes at -0.3 and +0.3 VR and alpha1 of 0.501 does not")
+        with tempfile.TemporaryDirectory() as folder:
+            halved = converter.codes(dict(converter.IDEAL, ALPHA1=0.25), [-0.3, 0.3], Path(folder) / "halved",
+                                     simulator="icarus")
+            close = converter.codes(dict(converter.IDEAL, ALPHA1=0.501), [-0.3, 0.3], Path(folder) / "close",
+                                    simulator="icarus")
+        self.assertEqual(close, [-615, 615])
+        self.assertEqual(halved, [-613, 613])
+
+
 class ModelLinearityTests(unittest.TestCase):
     """INL of the model against the behavioural figures of the architecture."""
 
@@ -117,9 +129,9 @@ class ParameterTests(unittest.TestCase):
             converter.check(parameters)
 
     def test_garbled_parameters_fail(self):
-        print("parameters: text, NaN, a negative capacitor, a gain of 1 and an unknown name are refused")
-        for change in ({"GAIN1": "70 dB"}, {"OFFSET1": float("nan")}, {"CS1": -250e-15}, {"GAIN2": 1.0},
-                       {"GAIN_1": 3162.0}, {"OFFSET1": 0.5}, {"UNITY1": True}):
+        print("parameters: text, NaN, a negative or oversized alpha, a gain of 1 and unknown names are refused")
+        for change in ({"GAIN1": "70 dB"}, {"OFFSET1": float("nan")}, {"ALPHA1": -0.5}, {"ALPHA2": 4.0},
+                       {"GAIN2": 1.0}, {"GAIN_1": 3162.0}, {"CS1": 250e-15}, {"OFFSET1": 0.5}, {"UNITY1": True}):
             with self.subTest(change=change), self.assertRaises(ModelError):
                 converter.check(dict(converter.IDEAL, **change))
 
@@ -127,7 +139,7 @@ class ParameterTests(unittest.TestCase):
         print("parameters: a file that is not JSON, or is no table, is refused")
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "parameters.json"
-            path.write_text('{"VR": 0.4, "CS1": ')
+            path.write_text('{"VR": 0.4, "ALPHA1": ')
             with self.assertRaises(ModelError):
                 converter.read(path)
             path.write_text(json.dumps([1, 2, 3]))
@@ -222,46 +234,75 @@ XCI2N cns cno cap_cmim w=10u l=4u m=1
 """
 
 
-class CapacitorTests(unittest.TestCase):
+def model_step(v, sample, alpha, gain, offset):
+    """The model's charge equation for one transfer."""
+    return (alpha * (sample + offset) + v * (1 + 1 / gain)) / (1 + (1 + alpha) / gain)
 
-    def test_known_capacitors(self):
-        # 10 um square: 150 fF of area and 1.6 fF of perimeter
-        print("extract: capacitors from w and l, with parallel instances added")
-        caps = extract.capacitors(NETLIST)
-        self.assertAlmostEqual(caps["CS1"], 151.6e-15, delta=1e-18)
-        self.assertAlmostEqual(caps["CI1"], 303.2e-15, delta=1e-18)
-        self.assertAlmostEqual(caps["CS2"], 30.72e-15, delta=1e-18)
-        self.assertAlmostEqual(caps["CI2"], 61.12e-15, delta=1e-18)
 
-    def test_missing_side_fails(self):
-        print("extract: a Ci2 missing on one side fails")
+def simulated_steps(alpha, gain, offset=2e-3, sign=1.0, start=0.01, shortfall=0.0):
+    """Deck figures of one +VR and one -VR transfer of an integrator that obeys the model."""
+    end_a = model_step(start, 0.4, alpha, gain, offset)
+    end_a -= shortfall * (end_a - start)
+    start_b = end_a + 1e-3
+    end_b = model_step(start_b, -0.4, alpha, gain, offset)
+    end_b -= shortfall * (end_b - start_b)
+    return {"ref_v": 0.4, "start_a_v": sign * start, "end_a_v": sign * end_a,
+            "start_b_v": sign * start_b, "end_b_v": sign * end_b}
+
+
+class AlphaTests(unittest.TestCase):
+
+    def test_known_alpha_with_gain(self):
+        print("extract: alpha 0.5 at 40 dB with a 2 mV offset is found from its two steps")
+        self.assertAlmostEqual(extract.alpha(simulated_steps(0.5, 100.0), 100.0), 0.5, delta=1e-9)
+
+    def test_inverted_output(self):
+        print("extract: an integrator whose output falls for +VR gives the same alpha")
+        self.assertAlmostEqual(extract.alpha(simulated_steps(0.51, 1000.0, sign=-1.0), 1000.0), 0.51, delta=1e-9)
+
+    def test_gain_term_counts(self):
+        # The plain step ratio misses the loss of a 40 dB OTA by about 1.5%
+        print("extract: the plain step ratio of a 40 dB OTA differs from its alpha")
+        steps = simulated_steps(0.5, 100.0)
+        plain = ((steps["end_a_v"] - steps["start_a_v"]) - (steps["end_b_v"] - steps["start_b_v"])) / 0.8
+        self.assertGreater(abs(plain - 0.5), 5e-3)
+
+    def test_reproduces_the_step(self):
+        print("extract: the model's equation with the found alpha gives the simulated step")
+        steps = simulated_steps(0.4987, 7000.0, offset=-1e-3)
+        found = extract.alpha(steps, 7000.0)
+        self.assertAlmostEqual(model_step(steps["start_a_v"], 0.4, found, 7000.0, -1e-3), steps["end_a_v"], delta=1e-9)
+
+    def test_settling_counts(self):
+        print("extract: a step 20% short of settled gives the alpha of the settled step")
+        steps = simulated_steps(0.5, 1000.0, shortfall=0.2)
+        self.assertAlmostEqual(extract.alpha(steps, 1000.0, 0.2), 0.5, delta=1e-9)
+        self.assertAlmostEqual(extract.alpha(steps, 1000.0), 0.4, delta=2e-3)
+
+    def test_missing_step_fails(self):
+        print("extract: a deck that printed no end of step b fails")
+        steps = simulated_steps(0.5, 1000.0)
+        del steps["end_b_v"]
         with self.assertRaises(ExtractError):
-            extract.capacitors(NETLIST.replace("XCI2N cns cno cap_cmim w=10u l=4u m=1\n", ""))
+            extract.require(steps, extract.STEPS, "int1_step")
 
-    def test_unequal_sides_fail(self):
-        print("extract: sides 10% apart fail")
+    def test_garbled_step_fails(self):
+        print("extract: a reference of 0, a gain of 1 or a NaN step fails")
+        steps = simulated_steps(0.5, 1000.0)
         with self.assertRaises(ExtractError):
-            extract.capacitors(NETLIST.replace("XCS2N tn bn cap_cmim w=4u l=5u", "XCS2N tn bn cap_cmim w=4.4u l=5u"))
-
-    def test_garbled_size_fails(self):
-        print("extract: a width that is no number fails")
+            extract.alpha(dict(steps, ref_v=0.0), 1000.0)
         with self.assertRaises(ExtractError):
-            extract.capacitors(NETLIST.replace("XCS1P tpp bpp cap_cmim w=10u", "XCS1P tpp bpp cap_cmim w=ten"))
-
-    def test_missing_cell_fails(self):
-        print("extract: a netlist without integrator2 fails")
+            extract.alpha(steps, 1.0)
         with self.assertRaises(ExtractError):
-            extract.capacitors(NETLIST.split(".subckt integrator2")[0])
-
-    def test_capacitors_found_by_their_plates(self):
-        print("extract: renamed units are found by the nets of their plates, as in an extracted cell")
-        renamed = NETLIST.replace("XCI1PA sump", "XC17 sump").replace("XCS1P tpp", "XC3 tpp")
-        self.assertEqual(extract.capacitors(renamed), extract.capacitors(NETLIST))
-
-    def test_swapped_plates_are_not_counted(self):
-        print("extract: a unit with its plates the wrong way round leaves its side short")
+            extract.alpha(steps, 1000.0, 1.0)
         with self.assertRaises(ExtractError):
-            extract.capacitors(NETLIST.replace("XCI1PA sump c1p", "XCI1PA c1p sump"))
+            extract.require(dict(steps, end_a_v=float("nan")), extract.STEPS, "int1_step")
+
+    def test_transfer_window(self):
+        print("extract: a 4.66 ns dead time and a 0.5 ns early fall leave 120.84 ns of transfer")
+        self.assertAlmostEqual(extract.transfer_window(4.66, 0.5), 120.84e-9, delta=1e-15)
+        with self.assertRaises(ExtractError):
+            extract.transfer_window(-1.0, 0.5)
 
 
 FLAT = """* integrator1, extracted by Magic
