@@ -115,8 +115,8 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
    * - 21
      - The noise bench read each capacitor inside the kit's cap_cmim by instance name and weighted Ci1 as two halves. With two units a Cs1 and four a Ci1, and with the devices renumbered by extraction, the sensed nodes would float.
      - loses input_noise (a stretch row) and the noise figure of the documentation
-     - The noise bench and the model read across integrator1's own nets (tpp to bpp, sump to c1p and their n-side twins), which keep their names. A noiseless 100 GHz low-pass takes out the flat noise of the series resistance inside each cap_cmim, which is not stored charge.
-     - noise with integrator1 extracted, which prints its figure for each phase; ``tests/test_model.py`` finds the capacitors of renamed units by their plates
+     - The noise bench reads across integrator1's own nets (tpp to bpp, sump to c1p and their n-side twins), which keep their names. A noiseless 100 GHz low-pass takes out the flat noise of the series resistance inside each cap_cmim, which is not stored charge. The model reads no capacitor at all and takes alpha1 and alpha2 from the int1_step and int2_step transients.
+     - noise with integrator1 extracted, which prints its figure for each phase; the model bench, which prints alpha1 and alpha2 at each corner
    * - 22
      - A serial scaler cannot bring the sequencer to 800 cells and a 120 by 120 um core, because the flip-flops alone take about 5,000 um².
      - misses the plan's budget, and a core cut to fit breaks placement, routing and the flow rows
@@ -140,8 +140,8 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
    * - 26
      - ota1_loop, ota1_cm_step, ota2_loop and int1_step took ib, vcmi and vcmo from ideal sources at every corner, so the ota1 rows were measured at an operating point that the converter never has at 105 C.
      - a check that passes on a circuit that fails
-     - ota1_loop, ota1_cm_step and ota2_loop take their levels and current from the bias cell at the same corner, and so do the model's gains. On the bias cell ota2_loop showed a 31 mV input common-mode error at fast, from charge injection of ota2's CMFB switches and gate leakage of integrator2's summing-side switches, both mended. In the converter the lower vcmo that the bias gives at ff then let integrator2's bottom-plate tie pump the reference common mode onto its summing nodes every period, so the tie now acts in phi2 only. int1_step still takes ideal levels, because its configuration holds integrator1 alone.
-     - ota1_loop, ota1_cm_step and ota2_loop at every corner and at the crossing rows
+     - ota1_loop, ota1_cm_step and ota2_loop take their levels and current from the bias cell at the same corner, and so do the model's gains. On the bias cell ota2_loop showed a 31 mV input common-mode error at fast, from charge injection of ota2's CMFB switches and gate leakage of integrator2's summing-side switches, both mended. In the converter the lower vcmo that the bias gives at ff then let integrator2's bottom-plate tie pump the reference common mode onto its summing nodes every period, so the tie now acts in phi2 only. int1_step takes them from the bias schematic too, which its configuration includes beside integrator1.
+     - ota1_loop, ota1_cm_step, ota2_loop and int1_step at every corner and at the crossing rows
    * - 27
      - At ff, 1.08 V, 105 C ota1's input common mode sat 39 and 32 mV below vcmi at period 0 of the two halves and drifted to 53 mV by period 72 at +0.79 VR, where convert refuses the run.
      - the converter stops at a point of the specification's range

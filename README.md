@@ -26,7 +26,7 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs, and with them the model's gains, take ib, vcmi and vcmo from the bias cell at the same corner. The model INL comes from the real-number model with parameters from block simulations at the same corner on those netlists, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure in the table is from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which took 93 minutes on eight cores while other simulations shared the machine for part of it and ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. Its report calls a row "met on the schematic" whenever any block of the run is still a schematic, and the run folders show the extracted integrator1 under every bench that holds it. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
+integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs and the reference-transfer benches of both integrators, and with them the model's gains and capacitor ratios, take ib, vcmi and vcmo from the bias cell at the same corner. The model INL comes from the real-number model with parameters from block simulations at the same corner on those netlists, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure in the table is from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which took 93 minutes on eight cores while other simulations shared the machine for part of it and ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. Its report calls a row "met on the schematic" whenever any block of the run is still a schematic, and the run folders show the extracted integrator1 under every bench that holds it. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
 
 | Row | Limit | tt | slow | fast | Crossing |
 |---|---|---|---|---|---|
@@ -62,6 +62,8 @@ integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | |
 
 The levels vcmo and vcmi hold within about 10 mV over temperature at each process, but they carry the shift of their diodes' thresholds from ss to ff, so vcmo is 0.538 V at tt, 0.568 to 0.577 V at ss and 0.501 V at ff. ota1 is sized for that spread and for the bias current at 105 C, and it keeps at least 66 dB at its output extremes at every corner and at both crossings. `doc/failures/bias_levels_temperature.rst` and `doc/failures/ota1_swing_headroom.rst` give the figures and the designs that were tried.
+
+int1_step has taken its levels from the bias schematic since that run. `signoff sim signoff/integrator1.toml int1_step` on commit 4f8a868 gave a reference transfer of 0.50082 at tt, 0.50144 at slow and 0.50076 at fast on the extracted cell, which no whole run has repeated yet.
 
 The drawn integrator1 is 149.6 by 94.7 um (14,162 um²), and its extraction adds 1,120 fF of wiring and plate-to-substrate capacitance in all (signoff run of signoff/integrator1.toml in the same `.ci/run`). The cell passes the kit's KLayout DRC with no errors and matches its schematic in LVS, and the planted layout fault (one Ci1p unit's bottom plate joined to c1n) makes LVS fail. Each summing-node lane is shielded with vssa, so every extracted coupling from a summing node to a net of the other side matches its mirror within 1 fF, which a test of the extraction checks. The capacitor array is the plan's 4 by 4 common-centroid array and the input pair is interdigitated, but ota1's current sources, cascodes and boosters are drawn as pairs mirrored about the horizontal axis rather than side by side or interleaved, so a vertical gradient reaches them as an offset, which the two halves of each conversion cancel. ota1's loop unity gain lies below the plan's 25 to 35 MHz because of the extracted load on its summing nodes and outputs, and the transfer still settles within its window (`doc/failures/ota1_loop_bandwidth_extracted.rst`).
 

@@ -13,14 +13,35 @@ with α = Cs/Ci and x the voltage that Cs sampled (±vin, ±VR or v1). The outpu
 | Parameter | Unit | Source at each corner |
 |---|---|---|
 | VR | V | reference, 0.4 |
-| CS1, CI1, CS2, CI2 | F | cap_cmim w and l in the simulated netlist, 1.5 fF/um² and 40 aF/um of perimeter, mean of both sides |
+| ALPHA1, ALPHA2 | | Cs over Ci from the int1_step and int2_step decks: one reference transfer each way on the integrator's transistors, with ib, vcmi and vcmo from the bias cell and the phases through 200 Ω with 1 ns edges, solved with the gain and settling terms so that the model lands on the simulated output |
 | GAIN1, GAIN2 | V/V | OTA gain near 1 kHz from the ota1_loop and ota2_loop decks, whose ib, vcmi and vcmo come from the bias cell at the same corner, with the outputs at their common mode |
 | UNITY1, UNITY2 | Hz | loop unity-gain frequency from the same decks |
-| TRANSFER | s | 117 ns, two slots less the dead times |
+| TRANSFER | s | two slots less the phase-line driver's dead time plus its early line's fall delay, from the clock_dead deck |
 | OFFSET1 | V | three sigma of ota1's input offset over seeds 1 to 8 of the kit's mismatch models |
 | OFFSET2, OFFSET_A, OFFSET_B | V | 0; they cancel between the halves or only shift the residue |
 
+The settling leaves exp(−2π UNITY1 TRANSFER) of each step, which is about 1e-6 for ota1 at every corner. No parameter is read from a drawn size.
+
 extract.py runs those block simulations through the corner's header and netlist, and converter.py checks the parameters and passes them to the model as module parameters. A missing, unknown or implausible parameter stops the run, and the model itself stops on a gain below 1 or a capacitor that is not positive.
+
+## Parameters at the corners
+
+Each figure below comes from one run of `signoff sim signoff/snipe_tally.toml model --corner CORNER` on commit 46af563, with integrator1 extracted from its layout (capacitance only) and integrator2, the bias, the comparator and the clock driver from their schematics. The drawn ratio is 0.5 for both integrators.
+
+| Figure | Drawn | tt | slow | fast |
+|---|---|---|---|---|
+| alpha1, extracted integrator1 | 0.5 | 0.50091 | 0.50151 | 0.50088 |
+| alpha2, integrator2 schematic | 0.5 | 0.49772 | 0.49797 | 0.49763 |
+| ota1 gain | | 77.39 dB | 78.62 dB | 74.81 dB |
+| ota2 gain | | 49.41 dB | 49.57 dB | 48.43 dB |
+| ota1 loop unity gain | | 18.10 MHz | 15.79 MHz | 20.67 MHz |
+| ota2 loop unity gain | | 29.06 MHz | 25.61 MHz | 33.14 MHz |
+| Transfer window | | 121.56 ns | 120.09 ns | 122.33 ns |
+| ota1 offset, three sigma of seeds 1 to 8 | | 5.57 mV | 5.54 mV | 5.46 mV |
+| INL, offset at three sigma | | 0.499 LSB | 0.452 LSB | 0.461 LSB |
+| INL, no offset | | 0.484 LSB | 0.474 LSB | 0.489 LSB |
+| Codes at −0.75, 0 and +0.5 VR | | −1536, 0, 1024 | −1536, 0, 1024 | −1536, 0, 1024 |
+| Bench run time | | 8.7 min | 11.0 min | 10.8 min |
 
 ## Running the model
 
