@@ -105,7 +105,7 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other parts that `signoff/pending` lists (two planted faults, the datasheet, the late fall at two crossed corners, the record of the crossed corners, the model's capacitor ratios and settling from block transients, the serial scaler, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs, which ran in three waves, and for part of it other simulations shared the machine.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other parts that `signoff/pending` lists (the planted logic fault, the datasheet, the late fall at two crossed corners, the record of the crossed corners, the serial scaler, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs, which ran in three waves, and for part of it other simulations shared the machine.
 
 Draw integrator1 and render its picture:
 
