@@ -22,7 +22,7 @@ with α = Cs/Ci and x the voltage that Cs sampled (±vin, ±VR or v1). The outpu
 
 The settling leaves exp(−2π UNITY1 TRANSFER) of each step, which is about 1e-6 for ota1 at every corner. No parameter is read from a drawn size.
 
-extract.py runs those block simulations through the corner's header and netlist, and converter.py checks the parameters and passes them to the model as module parameters. A missing, unknown or implausible parameter stops the run, and the model itself stops on a gain below 1 or a capacitor that is not positive.
+extract.py runs those block simulations through the corner's header and netlist, and converter.py checks the parameters and passes them to the model as module parameters. A missing, unknown or implausible parameter stops the run, and the model itself stops on a gain below 1 or a capacitor ratio that is not positive.
 
 ## Parameters at the corners
 
