@@ -114,3 +114,5 @@ Whole conversions at tt with the early-only drivers (circuit of commit f3fd9c5, 
      - 3 to 6
 
 Against the run before the change at +0.5 VR, integrator1's differential output at the 1,184 slot ends differs by 5.4 uV at the median and by 19.2 uV at most (half 0, period 67, slot 6), which is 0.1 LSB. Over the first 20 periods the largest difference is 6.3 uV. integrator2's output differs by up to 265 uV, at period 1 of the second half, just after the Ci2 exchange. The edges of the early outputs moved by at most 10 ps, which suggests that most of this difference comes from the different sequence of time points, as with the longer maximum step. At +0.5 VR the sums of a and b, the residue and the code are those of the run before the change. Whether 19 uV is close enough has not been settled, and a conversion at the other two inputs before the change was not run.
+
+The removed inverters also leaked in power-down. pd_current at the fast corner gave 0.64 uA on commit f3fd9c5 (``signoff sim``, integrator1 extracted), against 0.71 uA in the last whole sign-off run.
