@@ -27,13 +27,23 @@ class PlotError(Exception):
     pass
 
 
-def simulate(bench, *extra):
-    """Run one bench through signoff at the typical corner."""
-    command = ["signoff", "sim", CONFIG, bench, *TYPICAL, *extra]
-    print(f"plots: {' '.join(command)}", flush=True)
-    result = subprocess.run(command, cwd=ROOT)
-    if result.returncode != 0:
-        raise PlotError(f"signoff sim {bench} failed with exit code {result.returncode}")
+def simulate(benches):
+    """Run the benches through signoff at the typical corner, side by side, each in its own run folder."""
+    running = []
+    for bench, *extra in benches:
+        command = ["signoff", "sim", CONFIG, bench, *TYPICAL, *extra]
+        print(f"plots: {' '.join(command)}", flush=True)
+        log = open(ROOT / "build" / "plots" / f"{bench}.log", "w")
+        running.append((bench, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log))
+    failed = []
+    for bench, process, log in running:
+        process.wait()
+        log.close()
+        print(f"plots: {bench} ended with exit code {process.returncode}", flush=True)
+        if process.returncode != 0:
+            failed.append(bench)
+    if failed:
+        raise PlotError(f"signoff sim failed for {', '.join(failed)}; see build/plots/*.log")
 
 
 def run_folder(bench, condition):
@@ -120,16 +130,14 @@ def main():
         print(f"plots: matplotlib is needed ({error}); run make plots", file=sys.stderr)
         return 1
     try:
+        scratch = ROOT / "build" / "plots"
+        scratch.mkdir(parents=True, exist_ok=True)
         if not arguments.reuse:
-            simulate("wake_pd")
-            simulate("model")
-            simulate("convert", "--at", f"vin_vr={CONVERT_INPUT}")
+            simulate([("wake_pd",), ("model",), ("convert", "--at", f"vin_vr={CONVERT_INPUT}")])
         condition = "tt_temp_27.0_vdd_1.2"
         print("plots: drawing the bias wake-up", flush=True)
         plot_wake(pyplot, run_folder("wake_pd", condition))
         print("plots: drawing the model INL", flush=True)
-        scratch = ROOT / "build" / "plots"
-        scratch.mkdir(parents=True, exist_ok=True)
         plot_inl(pyplot, run_folder("model", condition), scratch)
         print("plots: drawing the integrator outputs", flush=True)
         plot_integrators(pyplot, run_folder("convert", f"{condition}_vin_vr_{CONVERT_INPUT}"))
