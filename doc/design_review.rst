@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of snipe-tally was reviewed before any circuit existed, again after the ready change, once more before the layout, the model's parameter sources and the serial scaler were built (rows 20 to 22), and last after integrator1 was drawn, when whole conversions were run at points of the supply and temperature ranges that the three corners leave out (rows 23 to 27). Each finding of the first three reviews is a failing case worked by hand or with a behavioural calculation on the conversion equations, and each of the last is a failing case measured in those conversions or in the extracted netlist. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan of snipe-tally was reviewed before any circuit existed, again after the ready change, once more before the layout, the model's parameter sources and the serial scaler were built (rows 20 to 22), and last after integrator1 was drawn, when whole conversions were run at points of the supply and temperature ranges that the three corners leave out (rows 23 to 27). Rows 28 to 30 are cases met while the model's parameter sources, the serial scaler and the datasheet were built, each measured in the run that it names. Each finding of the first three reviews is a failing case worked by hand or with a behavioural calculation on the conversion equations, and each of the last is a failing case measured in those conversions or in the extracted netlist. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,18 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
      - the converter stops at a point of the specification's range
      - At the reset release the Cs1 bottom plates draw charge from the bias cell's vcmi, which dips 62 mV and recovers in about 1 us. The drift toward period 72 is not explained yet. convert prints both OTAs' input and output common modes at the ends of slots 0, 1 and 3 of period 0, which span integrator1's reset release.
      - codes_fast_low_supply, whose convert run keeps its 50 mV guard; the cause of the drift stands in ``signoff/pending``
+   * - 28
+     - The model took alpha1 and alpha2 from the cap_cmim sizes in the netlist and its settling from a fixed 117 ns window, so a transfer that loses charge on transistors, or a bias that moves the summing nodes, left every model figure unchanged. With R1 of the bias at 90 um instead of 45 um, vcmi rises from 0.436 to 0.557 V at the slow corner, ota1_loop still passes, and integrator1's reference transfer falls to alpha1 = 0.29 (``signoff sim`` of int1_step on a patched copy).
+     - a model figure that cannot see a fault of the circuit
+     - alpha1 and alpha2 come from reference-transfer transients of each integrator on the bias cell (int1_step on the extracted integrator1, int2_step), solved with the model's gain and settling terms, and the transfer window comes from the clock_dead deck at the same corner.
+     - the model bench at every corner, which prints alpha1 and alpha2; the planted fault vcmi_resistor_length, which must fail model_inl
+   * - 29
+     - Sixteen transistor conversions of 35 to 40 minutes each made the whole ``.ci/run`` take 93 minutes against the specification's 30-minute aim. ngspice spent 84% of its time evaluating devices, and ten of the nineteen phase-line drivers drove their late outputs into nothing but a wire load. A 10 ns maximum step saved 14% of the conversion window but moved integrator1's output at a slot end by up to 217 uV.
+     - CI far over its aim
+     - The ten lines that use only the early outputs take clock_driver_early, without the lb-to-l inverter, which removes 20 of the 422 MOSFETs and about 9% of the CPU time of a conversion. The maximum step stays at 2 ns. The aim is not met.
+     - clock_early, which holds the early driver's edges within 15 ps of the full driver's; the wall time of the whole ``.ci/run`` in the README
+   * - 30
+     - At ±1.2 VR a bit stream sticks, and convert refuses the run, because a stuck loop at zero input reads as a valid code 0. The datasheet had no figure for an input beyond the range.
+     - a datasheet entry with no run behind it
+     - The bench overrange runs the same conversion, counts the stuck streams instead of refusing them, and still checks done and the code register against the registered bits. It is used by no row and runs outside CI.
+     - ``tests/test_overrange.py``; the over-range section of the datasheet
