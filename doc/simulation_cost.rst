@@ -34,9 +34,9 @@ The cost therefore follows the number of MOSFETs that are evaluated at every ite
 Phase-line drivers
 ------------------
 
-Ten of the 19 phase lines use only the early outputs e and eb of their driver: pd, stop1, rst1, stop2, rst2, keep, swap, cms, cmt and strobe. Their late outputs l and lb drove only a wire load. These lines now use clock_driver_early, which is clock_driver without the inverter from lb to l. The inverter from delayed to lb stays, because its gates load the delay node and its drain couples back to it, and both set the dead time. Cl, a cap_cmim of 3.95 by 3.95 um (24 fF), stands in for the load that lb carried in the full driver (15 fF of wire and the gates of the removed inverter). The driver of a line that uses l or lb keeps all nine MOSFETs, because its early chain is what empties the delay node when in falls.
+Ten of the 19 phase lines use only the early outputs e and eb of their driver: pd, stop1, rst1, stop2, rst2, keep, swap, cms, cmt and strobe. Their late outputs l and lb drove only a wire load. These lines were given clock_driver_early, which is clock_driver without the inverter from lb to l. The inverter from delayed to lb stays, because its gates load the delay node and its drain couples back to it, and both set the dead time. Cl, a cap_cmim of 3.95 by 3.95 um (24 fF), stands in for the load that lb carried in the full driver (15 fF of wire and the gates of the removed inverter). The driver of a line that uses l or lb keeps all nine MOSFETs, because its early chain is what empties the delay node when in falls.
 
-The analog top now holds 402 MOSFETs, 151 of them in the drivers. The dead-time design (Rd, Cd and Mby) is unchanged.
+With it the analog top held 402 MOSFETs, 151 of them in the drivers. The dead-time design (Rd, Cd and Mby) is unchanged.
 
 A variant without both late inverters (five MOSFETs) was simulated first, with Cd enlarged to make up for the lost gate load. The gate load of the lb inverter is far larger while delayed is low than while it is high, so no size of Cd matched both edges: at tt, when the rise of e matched, its fall came 14 ps late, and with Cd unchanged the rise came 445 ps early.
 
@@ -116,3 +116,8 @@ Whole conversions at tt with the early-only drivers (circuit of commit f3fd9c5, 
 Against the run before the change at +0.5 VR, integrator1's differential output at the 1,184 slot ends differs by 5.4 uV at the median and by 19.2 uV at most (half 0, period 67, slot 6), which is 0.1 LSB. Over the first 20 periods the largest difference is 6.3 uV. integrator2's output differs by up to 265 uV, at period 1 of the second half, just after the Ci2 exchange. The edges of the early outputs moved by at most 10 ps, which suggests that most of this difference comes from the different sequence of time points, as with the longer maximum step. At +0.5 VR the sums of a and b, the residue and the code are those of the run before the change. Whether 19 uV is close enough has not been settled, and a conversion at the other two inputs before the change was not run.
 
 The removed inverters also leaked in power-down. pd_current at the fast corner gave 0.64 uA on commit f3fd9c5 (``signoff sim``, integrator1 extracted), against 0.71 uA in the last whole sign-off run.
+
+Withdrawn
+---------
+
+In the whole ``.ci/run`` on commit 660f8e2 the conversion at the slow corner and -0.75 VR stopped with "timestep too small" with the early-only drivers, so they were taken out again (Early-only drivers stop the slow conversion). Every phase line has the full clock_driver, the analog top again holds 422 MOSFETs, and a conversion costs what the first table above gives.

@@ -5,4 +5,4 @@ The over-range bench runs one transistor conversion at each of +-1.2 VR at tt fo
 
 Cause. Not found. The log names no node, and the input lies 0.4 VR beyond the range, where integrator1's output runs to its rails. The early-only drivers change the edges of ten lines by at most 10 ps (Cost of a transistor conversion, section Phase-line drivers), which changes the sequence of time points, so the stop may come from the new trajectory rather than from a fault of the drivers.
 
-Status. Open, and listed in ``signoff/pending``. The datasheet gives the -1.2 VR code of the run on commit 05eecd5 and says so. convert and overrange still fail on any "timestep too small".
+Status. The early-only drivers were taken out again after the conversion at slow and -0.75 VR stopped the same way (Early-only drivers stop the slow conversion), so the present circuit is the one of commit 05eecd5, whose runs at both inputs finished. The datasheet gives the codes of those runs. convert and overrange still fail on any "timestep too small".

@@ -73,7 +73,7 @@ The drawn integrator1 is 149.6 by 94.7 um (14,162 um²), and its extraction adds
 
 `doc/crossings.rst` holds each block's shortest testbench at five crossings of the specification's ranges, run on commit e5ffcbb with integrator1 extracted, before the bias, ota1, ota2 and integrator2 changes listed above. It has not been regenerated for the present circuit, so `signoff/pending` lists it. `make crossings` now also runs the converter at ss, tt and ff at 1.08 V and 105 C at the three test inputs. The two crossing rows of the sign-off configuration cover ss at −0.75 VR and ff at +0.5 VR on the present circuit. The phase-line late fall missed its window at two crossings of that record (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C), and a driver that met the window everywhere moved the code at tt and +0.5 VR by 1 LSB, so it was not kept, and the case stands in `signoff/pending`.
 
-convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. It prints each OTA's input and output common mode at the ends of slots 0, 1 and 3 of period 0, which span integrator1's reset release and first transfer, and its input common mode at phi2 of periods 0, 1 and 72 of both halves, and refuses a run whose input common mode strays more than 50 mV from vcmi. In the run on commit e1c2f8a the worst was 42 mV for ota2 at the fast corner (`doc/failures/ota_input_common_mode_hot.rst`). One convert run took about 36 minutes of wall time with eight runs side by side in that run. The ten phase lines that use only e and eb are now driven by clock_driver_early, which leaves 402 MOSFETs in the analog top. A conversion at tt then took about 35 minutes with three such runs and other simulations on the machine, against 40 minutes before the change under a heavier load, and gave the same codes (Cost of a transistor conversion, section Result). The whole `.ci/run` has not been timed with it.
+convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. It prints each OTA's input and output common mode at the ends of slots 0, 1 and 3 of period 0, which span integrator1's reset release and first transfer, and its input common mode at phi2 of periods 0, 1 and 72 of both halves, and refuses a run whose input common mode strays more than 50 mV from vcmi. In the run on commit e1c2f8a the worst was 42 mV for ota2 at the fast corner (`doc/failures/ota_input_common_mode_hot.rst`). One convert run took about 36 minutes of wall time with eight runs side by side in that run. A driver without its unused late inverter on the ten lines that use only e and eb saved about 9% of a conversion's CPU time, but the conversion at slow and -0.75 VR then stopped with "timestep too small", so it was taken out again (Early-only drivers stop the slow conversion).
 
 ## Ports
 
@@ -118,7 +118,7 @@ Draw integrator1 and render its picture:
 
 | Folder | Content |
 |---|---|
-| xschem/ | one schematic and symbol for each leaf block: integrator1 (with ota1), integrator2 (with ota2), comparator, bias, clock_driver, and clock_driver_early for the phase lines that use only e and eb |
+| xschem/ | one schematic and symbol for each leaf block: integrator1 (with ota1), integrator2 (with ota2), comparator, bias, clock_driver |
 | layout/ | the scripts that draw integrator1 and ota1 with the kit's PCells, and the picture renderer |
 | spice/ | the analog top, `snipe_tally_analog.spice`, above the leaves, with the estimated wire loads |
 | rtl/ | the conversion sequencer, its code scaler and its d_cosim wrapper |
