@@ -1,0 +1,393 @@
+snipe-tally datasheet
+=====================
+
+snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 for the vital-sign channel of a wearable patch chip. One conversion integrates the input for 74 periods of 500 ns, inverts the second integrator, and integrates minus the input for 74 more, so the offsets and the switch charge injection of both integrators cancel inside the conversion and the code needs no trim. The input and the reference share one sampling capacitor, so the gain rests on no capacitor ratio. The macro powers down between conversions and wakes into its idle state.
+
+Sources of the figures
+----------------------
+
+Each figure below is marked with its source:
+
+- **extracted**: integrator1 (with ota1) simulated from its drawn and extracted layout, with the other analog blocks as transistor schematics with estimated wire loads.
+- **schematic**: every analog block simulated from its transistor schematic with estimated wire loads.
+- **model**: the real-number model, with its parameters taken from block simulations at the same corner on the netlists that the converter uses.
+- **routed**: the sequencer after the kit's OpenROAD flow.
+- **estimate**: a figure computed from the devices, not from a layout or a simulation of the whole.
+
+Unless a row says otherwise, the transistor figures come from the sign-off run of ``signoff/snipe_tally.toml`` inside the whole ``.ci/run`` on a clean clone of commit e1c2f8a, with integrator1 extracted. The analog circuit (schematics, layout script and analog top) of the present design is exactly that of e1c2f8a. What changed since is the sequencer's scaler, which moves done twelve clocks later and leaves every code, and the model's parameter sources. The model figures come from ``signoff sim signoff/snipe_tally.toml model`` at each corner on commit 46af563, which holds the present model and circuit, and the sequencer's figures from ``signoff sim`` of the logic and flow benches on the serial scaler (commit 0835e20). The corners of that run are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda and vddd
+     - Temperature
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - slow
+     - ss
+     - 1.08 V
+     - −40 C
+   * - fast
+     - ff
+     - 1.32 V
+     - 105 C
+   * - sh (crossing)
+     - ss
+     - 1.08 V
+     - 105 C
+   * - fl (crossing)
+     - ff
+     - 1.08 V
+     - 105 C
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdda, vddd (from one source, at most 50 mV apart)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - −40
+     -
+     - 105
+     - C
+   * - Clock clk, 50% duty
+     -
+     - 16
+     -
+     - MHz
+   * - Reference VR = refp − refn, at 0.6 V common mode
+     -
+     - 0.4
+     -
+     - V
+   * - Differential input, at 0.6 V ± 0.1 V common mode
+     - −0.8 VR
+     -
+     - +0.8 VR
+     - V
+   * - Source impedance of input and reference (as simulated)
+     -
+     - 1
+     -
+     - kΩ
+
+The upstream channel must hold the input steady for the 148 periods of a conversion.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdda, vssa
+     - supply
+     - analog supply
+   * - vddd, vssd
+     - supply
+     - logic supply, from the same source as vdda, because the phase lines enter the clock drivers without level shifters
+   * - inp, inn
+     - analog input
+     - differential input
+   * - refp, refn
+     - analog input
+     - differential reference
+   * - clk
+     - input
+     - 16 MHz clock
+   * - pd
+     - input
+     - power-down, active high, asynchronous
+   * - start
+     - input
+     - a rising edge starts a conversion
+   * - code[12:0]
+     - output
+     - two's complement, one LSB is 2 VR / 4096 (195 uV at VR = 0.4 V), valid while done is high
+   * - done
+     - output
+     - rises with a new code, falls at the next start or at pd
+
+Timing
+------
+
+After pd falls, or after the supplies ramp up with pd low, the bias raises ready and the sequencer waits 160 clocks (10 us). A start given during that wait is held until the wait ends. A start given while ready is low or during a conversion is ignored. Give start at least 3 us after the pd release, and expect a valid code only once the supply has been in range for 10 us, because ready cannot tell 0.8 V from 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Conversion, from the clock edge that samples start to the last residue decision
+     - 1,189 clocks, 74.31 us (three clocks to the first slot, 148 periods of eight slots, two slots for the residue)
+     - RTL
+   * - Scaling of the count to the code, after the residue
+     - 12 clocks whatever the count, one restoring-division step a clock
+     - RTL
+   * - Latency from the clock edge that samples start to done
+     - 1,201 clocks, 75.06 us
+     - RTL; convert checks it in every transistor run
+   * - Wake-up wait after ready rises
+     - 160 clocks, 10 us
+     - RTL
+   * - Bias within 2% of final after the pd release
+     - 3.01 us at tt, 3.80 us at slow, 2.70 us at fast (limit 10 us)
+     - schematic, wake_pd
+   * - Bias within 2% of final after the supply reaches 1.08 V on a 100 us ramp
+     - 0 us at tt and slow, 1.08 us at fast (limit 10 us)
+     - schematic, wake_ramp
+
+Accuracy
+--------
+
+The code error is the distance of the code from the ideal code (−1536, 0 and 1024 at −0.75 VR, 0 and +0.5 VR). Each transistor conversion is one 75 us transient of the whole macro, the sequencer running in ngspice through d_cosim.
+
+.. list-table:: Code at the three test inputs, extracted
+   :header-rows: 1
+
+   * - Corner
+     - −0.75 VR
+     - 0
+     - +0.5 VR
+     - Largest error
+   * - tt
+     - −1536
+     - 0
+     - 1024
+     - 0 LSB (limit 2 LSB)
+   * - slow
+     - −1536
+     - 0
+     - 1024
+     - 0 LSB (limit 3 LSB)
+   * - fast
+     - −1536
+     - 0
+     - 1024
+     - 0 LSB (limit 3 LSB)
+   * - sh
+     - −1536
+     -
+     -
+     - 0 LSB (limit 3 LSB)
+   * - fl
+     -
+     -
+     - 1024
+     - 0 LSB (limit 3 LSB)
+
+Over five fixed-seed mismatch samples of every device at tt, the code at 0 is 0 in each sample (extracted integrator1 with the kit's mismatch models). The two halves of each conversion cancel ota1's input offset, whose three-sigma value over eight seeds is 5.6 mV at tt.
+
+The model converts 513 inputs across ±0.8 VR and finds each code transition by bisection to a thousandth of an LSB. Its INL is the worst distance of the transitions from their best-fit line. The model's code at each test input agrees with the transistor code within the figures below (model_agreement).
+
+.. list-table:: Model INL and agreement
+   :header-rows: 1
+
+   * - Corner
+     - INL, ota1 offset at three sigma
+     - INL, no offset
+     - Model against transistor code
+     - Source
+   * - tt
+     - 0.50 LSB
+     - 0.48 LSB
+     - 0 LSB at every test input
+     - model
+   * - slow
+     - 0.45 LSB
+     - 0.47 LSB
+     - 0 LSB at every test input
+     - model
+   * - fast
+     - 0.46 LSB
+     - 0.49 LSB
+     - 0 LSB at every test input
+     - model
+   * - sh
+     - 0.55 LSB
+     - 0.50 LSB
+     - 0 LSB at −0.75 VR
+     - model
+   * - fl
+     - 0.52 LSB
+     - 0.50 LSB
+     - 0 LSB at +0.5 VR
+     - model
+
+The agreement column compares the model bench's codes with the transistor codes of the run on e1c2f8a. Every sign-off conversion also runs the model at its own input and prints the difference (model_lsb).
+
+The model takes its parameters at each corner from block simulations on the same netlists as the converter. alpha1 and alpha2 come from a reference transfer of each integrator on its transistors (int1_step on the extracted integrator1, int2_step on integrator2), against the drawn ratio of 0.5. The gains and unity gains come from the loop decks, the transfer window from the phase-line driver, and ota1's offset from eight fixed-seed mismatch runs.
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Corner
+     - alpha1
+     - alpha2
+     - ota1 gain
+     - ota2 gain
+     - ota1 loop unity gain
+     - Transfer window
+     - ota1 offset, three sigma
+   * - tt
+     - 0.50091
+     - 0.49772
+     - 77.4 dB
+     - 49.4 dB
+     - 18.1 MHz
+     - 121.6 ns
+     - 5.57 mV
+   * - slow
+     - 0.50151
+     - 0.49797
+     - 78.6 dB
+     - 49.6 dB
+     - 15.8 MHz
+     - 120.1 ns
+     - 5.54 mV
+   * - fast
+     - 0.50088
+     - 0.49763
+     - 74.8 dB
+     - 48.4 dB
+     - 20.7 MHz
+     - 122.3 ns
+     - 5.46 mV
+
+The limit is 1 LSB of INL. A floor of about 0.45 LSB comes from mapping the 5,402 raw levels onto 4,096 codes and is a real differential nonlinearity of the converter.
+
+Inputs beyond the range
+-----------------------
+
+Beyond ±VR the first loop can no longer follow the input, and a bit stream sticks. The code saturates and keeps its sign. The bench overrange runs one transistor conversion at tt with integrator1 extracted (``signoff sim signoff/snipe_tally.toml overrange`` on commit 05eecd5, whose analog circuit is the present one; its sequencer still scaled in one clock, which gives the same code). The raw counts were ±5,687 against the ±5,695 of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Code
+     - Streams stuck
+   * - +1.2 VR
+     - +2156
+     - 3 of 4
+   * - −1.2 VR
+     - −2156
+     - 3 of 4
+
+Between ±0.8 VR and ±VR the code is not specified. The sign-off conversion bench refuses a stuck stream, because a stuck loop at zero input would read as a valid code 0, so these runs have a bench of their own.
+
+Currents
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source
+   * - Analog supply current, averaged over a conversion
+     - 78.2 uA
+     - 51.8 uA
+     - 119.1 uA
+     - 220 uA at tt
+     - extracted, convert
+   * - Analog supply current in power-down, logic held in reset
+     - 0.014 uA
+     - 0.001 uA
+     - 0.71 uA
+     - 2 uA
+     - extracted, pd_current
+   * - The same with vddd 50 mV below vdda
+     -
+     -
+     - 0.73 uA
+     - 2 uA
+     - extracted, pd_current_split
+
+At ss, 1.08 V and 105 C the analog current over a conversion is 85.1 uA. The constant-gm bias holds the transconductance, so the OTA currents rise with temperature by design.
+
+Noise
+-----
+
+The input-referred thermal noise is 0.25 LSB rms at tt, 0.21 at slow and 0.33 at fast (stretch limit 0.5 LSB rms). ngspice has no periodic noise analysis and its devices are silent in a transient, so this figure is an estimate from .noise of integrator1 in each phase, extracted, combined over the conversion's transfers.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - integrator1 with ota1
+     - 149.6 by 94.7 um, 14,162 um²
+     - extracted layout
+   * - sequencer
+     - 1,023 cells on a core of 144.96 by 143.64 um (20,822 um²)
+     - routed
+   * - bias
+     - 19,758 um²
+     - estimate
+   * - integrator2 with ota2
+     - 4,907 um²
+     - estimate
+   * - two comparators
+     - 631 um²
+     - estimate
+   * - nineteen phase-line drivers (nine full, ten early-only)
+     - 20,641 um²
+     - estimate
+
+``make area`` gives the estimates. It sums a footprint for every device of each schematic and scales the sum by the drawn integrator1's ratio of cell area to device footprint (3.77 on the present netlists). The analog blocks then take about 60,100 um² and the sequencer's core 20,822 um², about 81,000 um² in all. The estimate leaves out the wiring between the blocks and the supply rings, and the bias and the drivers are dominated by long resistors, large reservoir capacitors and long-channel devices, whose footprint scales less well than the array and the OTA of integrator1.
+
+Plots
+-----
+
+``make plots`` runs the simulations below at tt and draws them. It installs matplotlib from PyPI into a virtual environment under ``build/``.
+
+.. figure:: model_inl.png
+
+   INL of the model at tt over 513 inputs, with ota1's offset at three sigma and with none (model, ``make plots`` on commit 4e5a5ee).
+
+.. figure:: integrator_outputs.png
+
+   Differential outputs of both integrators over one conversion at tt and +0.5 VR (extracted integrator1, ``make plots`` on commit 4e5a5ee, when ten phase lines had an early-only driver that was later taken out; the code, 1024, is the same with either driver).
+
+.. figure:: bias_wake.png
+
+   vcmi, vcmo and the two OTA bias currents after the power-down release at tt (schematic, ``make plots`` on commit 4e5a5ee).
+
+.. figure:: integrator1_layout.png
+
+   The drawn integrator1 (``make picture``).
+
+Known limitations
+-----------------
+
+The following items stand open in ``signoff/pending``:
+
+- vcmo and vcmi hold within about 10 mV over temperature, but they carry the threshold shift of their diodes from ss to ff. vcmo is 0.577 V at ss, 1.08 V, 105 C against the 0.53 to 0.57 V of its row, and vcmi is 0.432 to 0.436 V at ss against 0.38 to 0.42 V. ota1 is sized for that spread, and its gain at its output extremes stays above 66 dB at every corner and crossing.
+- The late fall of the phase lines misses its 1 to 2 ns window at two crossed corners (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C). No code has been seen to move from it.
+- At ff, 1.08 V and 105 C the bias's vcmi dips about 60 mV when integrator1's reset opens, which offsets ota1's input common mode in period 0. The code at +0.5 VR there is exact.
