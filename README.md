@@ -26,46 +26,44 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs and the reference-transfer benches of both integrators, and with them the model's gains and capacitor ratios, take ib, vcmi and vcmo from the bias cell at the same corner. The model INL comes from the real-number model with parameters from block simulations at the same corner on those netlists, the logic figures from the RTL in Icarus, and the flow figures from the routed sequencer with its extracted parasitics. Every figure in the table but the sequencer's own rows is from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which took 93 minutes on eight cores while other simulations shared the machine for part of it and ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. Its report calls a row "met on the schematic" whenever any block of the run is still a schematic, and the run folders show the extracted integrator1 under every bench that holds it. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl). The sequencer's rows (logic and flow) come from `signoff sim` of those two benches after the serial scaler went in. That change moves done twelve clocks later, and convert, whose done guard now follows it, has not been run on it.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the macro with its source. integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs and the reference-transfer benches of both integrators, and with them the model's gains and capacitor ratios, take ib, vcmi and vcmo from the bias cell at the same corner. The Source column says where each figure comes from: extracted (a bench that holds the extracted integrator1), schematic (schematic blocks only), model (the real-number model with its parameters from block simulations at the same corner), RTL, or routed (the sequencer after the flow, with its extracted parasitics). The transistor figures are from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. The analog circuit of the present design is exactly that of e1c2f8a. Since then the sequencer scales the code serially, which moves done twelve clocks later, and the model takes its capacitor ratios from transients. The model rows come from `signoff sim` of the model bench on commit 46af563, the sequencer's rows from `signoff sim` of the logic and flow benches on commit 0835e20, and integrator1_alpha from `signoff sim` of int1_step on commit 4f8a868, whose deck now takes its levels from the bias cell. A conversion at tt and +0.5 VR on the serial scaler (commit 4e5a5ee, in `make plots`, with early-only drivers on ten phase lines that were taken out afterwards) gave 1024 with done at the new time and model_lsb 0. The report calls a row "met on the schematic" whenever any block of the run is still a schematic. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
 
-| Row | Limit | tt | slow | fast | Crossing |
-|---|---|---|---|---|---|
-| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | |
-| Code error at −0.75 VR at sh and +0.5 VR at fl (codes_slow_hot, codes_fast_low_supply) | 3 LSB | | | | 0 LSB at sh (−1536) and at fl (1024) |
-| Model code against the transistor code (model_agreement and its two crossing rows) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0 LSB at sh and fl |
-| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | |
-| Active analog current (active_current) | 220 uA at tt | 78.2 uA | 51.8 uA | 119.1 uA | |
-| ota1 DC gain (ota1_dc_gain, ota1_dc_gain_fast_low_supply) | at least 60 dB | 77.4 dB | 78.6 dB | 74.8 dB | 73.5 dB at fl |
-| ota1 DC gain with its outputs 0.22 V each side of the bias's common mode (ota1_swing_gain and its two crossing rows) | at least 60 dB | 76.8 dB | 76.9 dB | 68.0 dB | 67.6 dB at sh, 66.5 dB at fl |
-| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 81.4° | 83.3° | 80.1° | |
-| ota1 loop unity gain (printed by ota1_loop, no row) | plan: 25 to 35 MHz at tt | 18.1 MHz | 15.8 MHz | 20.7 MHz | |
-| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 72.6° | 72.7° | 72.3° | |
-| ota1 mismatch, five samples at tt: gain, loop and booster margin | 60 dB, 55°, 55° | 77.1 dB, 81.2°, 72.1° worst | | | |
-| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.69 us | 3.19 us | |
-| integrator1 reference transfer (integrator1_alpha, signoff/integrator1.toml) | 0.495 to 0.505 | 0.5008 to 0.5009 at tt, slow and fast | | | |
-| ota2 loop phase margin (ota2_phase_margin and its two crossing rows) | at least 55° | 85.3° | 84.8° | 85.0° | 84.8° at ss 105 C, 85.4° at ff −40 C |
-| vcmo from the bias (bias_vcmo_cold, bias_vcmo_hot) | 0.53 to 0.57 V at ss, 1.08 V | 0.538 V | 0.568 V | 0.501 V | 0.577 V at sh (missed, pending) |
-| vcmi from the bias (bias_vcmi_cold, bias_vcmi_hot) | 0.38 to 0.42 V at ss, 1.08 V | 0.399 V | 0.436 V (missed, pending) | 0.372 V | 0.432 V at sh (missed, pending) |
-| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 3.01 us | 3.80 us | 2.70 us | 3.85 us at sh |
-| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 3.01 us worst | | | |
-| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | |
-| Power-down current (power_down_current) | at most 2 uA | 0.014 uA | 0.0011 uA | 0.71 uA | |
-| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.73 uA | |
-| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.25 | 0.21 | 0.33 | |
-| Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | |
-| Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | |
-| Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | |
-| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.52 LSB | 0.48 LSB | 0.46 LSB | |
-| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | |
-| Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | |
-| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.263 ns | 0.104 ns | |
-| Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | |
-| Routed sequencer cells, fill excluded (flow_cells) | at most 1,200 | 1,023 | | | |
-| Routed sequencer core area (flow_core_area) | at most 21,025 um² | 20,822 um² | | | |
+| Row | Limit | tt | slow | fast | Crossing | Source |
+|---|---|---|---|---|---|---|
+| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | | extracted |
+| Code error at −0.75 VR at sh and +0.5 VR at fl (codes_slow_hot, codes_fast_low_supply) | 3 LSB | | | | 0 LSB at sh (−1536) and at fl (1024) | extracted |
+| Model code against the transistor code (model_agreement and its two crossing rows) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0 LSB at sh and fl | model against extracted |
+| Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | | extracted |
+| Active analog current (active_current) | 220 uA at tt | 78.2 uA | 51.8 uA | 119.1 uA | | extracted |
+| ota1 DC gain (ota1_dc_gain, ota1_dc_gain_fast_low_supply) | at least 60 dB | 77.4 dB | 78.6 dB | 74.8 dB | 73.5 dB at fl | extracted |
+| ota1 DC gain with its outputs 0.22 V each side of the bias's common mode (ota1_swing_gain and its two crossing rows) | at least 60 dB | 76.8 dB | 76.9 dB | 68.0 dB | 67.6 dB at sh, 66.5 dB at fl | extracted |
+| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 81.4° | 83.3° | 80.1° | | extracted |
+| ota1 loop unity gain (printed by ota1_loop, no row) | plan: 25 to 35 MHz at tt | 18.1 MHz | 15.8 MHz | 20.7 MHz | | extracted |
+| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 72.6° | 72.7° | 72.3° | | extracted |
+| ota1 mismatch, five samples at tt: gain, loop and booster margin | 60 dB, 55°, 55° | 77.1 dB, 81.2°, 72.1° worst | | | | extracted |
+| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.69 us | 3.19 us | | extracted |
+| integrator1 reference transfer on the bias cell (integrator1_alpha, signoff/integrator1.toml) | 0.495 to 0.505 | 0.50082 | 0.50144 | 0.50076 | | extracted (4f8a868) |
+| ota2 loop phase margin (ota2_phase_margin and its two crossing rows) | at least 55° | 85.3° | 84.8° | 85.0° | 84.8° at ss 105 C, 85.4° at ff −40 C | schematic |
+| vcmo from the bias (bias_vcmo_cold, bias_vcmo_hot) | 0.53 to 0.57 V at ss, 1.08 V | 0.538 V | 0.568 V | 0.501 V | 0.577 V at sh (missed, pending) | schematic |
+| vcmi from the bias (bias_vcmi_cold, bias_vcmi_hot) | 0.38 to 0.42 V at ss, 1.08 V | 0.399 V | 0.436 V (missed, pending) | 0.372 V | 0.432 V at sh (missed, pending) | schematic |
+| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 3.01 us | 3.80 us | 2.70 us | 3.85 us at sh | schematic |
+| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 3.01 us worst | | | | schematic |
+| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | | schematic |
+| Power-down current (power_down_current) | at most 2 uA | 0.014 uA | 0.0011 uA | 0.71 uA | | extracted |
+| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.73 uA | | extracted |
+| Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.25 | 0.21 | 0.33 | | extracted |
+| Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | | schematic |
+| Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | | schematic |
+| Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | | schematic |
+| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.50 LSB | 0.45 LSB | 0.46 LSB | 0.55 LSB at sh, 0.52 LSB at fl | model (46af563) |
+| Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | | RTL (Icarus) |
+| Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | | RTL (Icarus) |
+| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.263 ns | 0.104 ns | | routed |
+| Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | | routed |
+| Routed sequencer cells, fill excluded (flow_cells) | at most 1,200 | 1,023 | | | | routed |
+| Routed sequencer core area (flow_core_area) | at most 21,025 um² | 20,822 um² | | | | routed |
 
 The levels vcmo and vcmi hold within about 10 mV over temperature at each process, but they carry the shift of their diodes' thresholds from ss to ff, so vcmo is 0.538 V at tt, 0.568 to 0.577 V at ss and 0.501 V at ff. ota1 is sized for that spread and for the bias current at 105 C, and it keeps at least 66 dB at its output extremes at every corner and at both crossings. `doc/failures/bias_levels_temperature.rst` and `doc/failures/ota1_swing_headroom.rst` give the figures and the designs that were tried.
-
-int1_step has taken its levels from the bias schematic since that run. `signoff sim signoff/integrator1.toml int1_step` on commit 4f8a868 gave a reference transfer of 0.50082 at tt, 0.50144 at slow and 0.50076 at fast on the extracted cell, which no whole run has repeated yet.
 
 The drawn integrator1 is 149.6 by 94.7 um (14,162 um²), and its extraction adds 1,120 fF of wiring and plate-to-substrate capacitance in all (signoff run of signoff/integrator1.toml in the same `.ci/run`). The cell passes the kit's KLayout DRC with no errors and matches its schematic in LVS, and the planted layout fault (one Ci1p unit's bottom plate joined to c1n) makes LVS fail. Each summing-node lane is shielded with vssa, so every extracted coupling from a summing node to a net of the other side matches its mirror within 1 fF, which a test of the extraction checks. The capacitor array is the plan's 4 by 4 common-centroid array and the input pair is interdigitated, but ota1's current sources, cascodes and boosters are drawn as pairs mirrored about the horizontal axis rather than side by side or interleaved, so a vertical gradient reaches them as an offset, which the two halves of each conversion cancel. ota1's loop unity gain lies below the plan's 25 to 35 MHz because of the extracted load on its summing nodes and outputs, and the transfer still settles within its window (`doc/failures/ota1_loop_bandwidth_extracted.rst`).
 
@@ -107,12 +105,21 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other parts that `signoff/pending` lists (the datasheet, the late fall at two crossed corners, the record of the crossed corners, the first conversion on the serial scaler, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs, which ran in three waves, and for part of it other simulations shared the machine.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other items that `signoff/pending` lists (the late fall at two crossed corners, the record of the crossed corners, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes, and this aim is not met. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs of 35 to 40 minutes each, which ran in two to three waves, and for part of it other simulations shared the machine. The levers that were tried are recorded in doc/simulation_cost.rst (Cost of a transistor conversion) and in the notes on the longer maximum step and the early-only drivers.
 
 Draw integrator1 and render its picture:
 
     make layout
     make picture
+
+Draw the datasheet's plots (a conversion, the model and the bias wake-up at tt, side by side, about 40 minutes; matplotlib is installed from PyPI into a virtual environment under build/), and estimate the area of every analog block:
+
+    make plots
+    make area
+
+Run one conversion beyond the input range, which convert refuses as a stuck stream:
+
+    signoff sim signoff/snipe_tally.toml overrange --corner tt --samples 0 --at temp=27 --at vdd=1.2 --at vin_vr=1.2
 
 ## Layout of the repository
 
@@ -126,4 +133,4 @@ Draw integrator1 and render its picture:
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossed-corner runs, kept out of CI |
 | tests/ | tests of the measurement code, and the planted faults |
-| doc/ | the design review, the crossed-corner record, the picture of integrator1 and the notes on design failures |
+| doc/ | the datasheet with its plots, the design review, the cost of a conversion, the crossed-corner record, the picture of integrator1 and the notes on design failures |
