@@ -356,11 +356,11 @@ Area
    * - two comparators
      - 631 um²
      - estimate
-   * - nineteen phase-line drivers (nine full, ten early-only)
-     - 20,641 um²
+   * - nineteen phase-line drivers
+     - 19,919 um²
      - estimate
 
-``make area`` gives the estimates. It sums a footprint for every device of each schematic and scales the sum by the drawn integrator1's ratio of cell area to device footprint (3.77 on the present netlists). The analog blocks then take about 60,100 um² and the sequencer's core 20,822 um², about 81,000 um² in all. The estimate leaves out the wiring between the blocks and the supply rings, and the bias and the drivers are dominated by long resistors, large reservoir capacitors and long-channel devices, whose footprint scales less well than the array and the OTA of integrator1.
+``make area`` gives the estimates. It sums a footprint for every device of each schematic and scales the sum by the drawn integrator1's ratio of cell area to device footprint (3.77 on the present netlists). The analog blocks then take about 59,400 um² and the sequencer's core 20,822 um², about 80,200 um² in all. The estimate leaves out the wiring between the blocks and the supply rings, and the bias and the drivers are dominated by long resistors, large reservoir capacitors and long-channel devices, whose footprint scales less well than the array and the OTA of integrator1.
 
 Plots
 -----
