@@ -298,20 +298,26 @@ def model_code(folder, vin_vr):
     return code
 
 
+def run_conversion(bench):
+    """Deck from signoff's environment, simulated, with the record that it wrote"""
+    folder = Path(environment("DIR"))
+    vin_vr = float(environment("VIN_VR"))
+    vdd = float(environment("VDD"))
+    vddd = float(environment("VDDD"))
+    environment("NETLIST")
+    environment("HEADER")
+    if not COSIM.exists():
+        raise MeasureError(f"{COSIM} is missing; run make cosim first")
+    print(f"{bench}: corner {environment('CORNER')}, vin {vin_vr} VR, vdd {vdd} V", flush=True)
+    write_deck(folder, vin_vr, vdd, vddd)
+    simulate(folder)
+    return folder, vin_vr, vdd, vddd, measure.read_table(folder / "convert.txt")
+
+
 def main():
     try:
-        folder = Path(environment("DIR"))
-        vin_vr = float(environment("VIN_VR"))
-        vdd = float(environment("VDD"))
-        vddd = float(environment("VDDD"))
-        environment("NETLIST")
-        environment("HEADER")
-        if not COSIM.exists():
-            raise MeasureError(f"{COSIM} is missing; run make cosim first")
-        print(f"convert: corner {environment('CORNER')}, vin {vin_vr} VR, vdd {vdd} V", flush=True)
-        write_deck(folder, vin_vr, vdd, vddd)
-        simulate(folder)
-        figures = evaluate(measure.read_table(folder / "convert.txt"), vin_vr, vdd, vddd)
+        folder, vin_vr, vdd, vddd, table = run_conversion("convert")
+        figures = evaluate(table, vin_vr, vdd, vddd)
         figures["model_lsb"] = abs(model_code(folder, vin_vr) - figures["code"])
     except (MeasureError, ModelError, ExtractError, OSError) as error:
         print(f"convert: {error}", file=sys.stderr)

@@ -3,7 +3,6 @@
 
 import os
 import sys
-from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import convert  # noqa: E402
@@ -51,18 +50,8 @@ def evaluate(table, vdd, vddd):
 
 def main():
     try:
-        folder = Path(convert.environment("DIR"))
-        vin_vr = float(convert.environment("VIN_VR"))
-        vdd = float(convert.environment("VDD"))
-        vddd = float(convert.environment("VDDD"))
-        convert.environment("NETLIST")
-        convert.environment("HEADER")
-        if not convert.COSIM.exists():
-            raise MeasureError(f"{convert.COSIM} is missing; run make cosim first")
-        print(f"overrange: corner {convert.environment('CORNER')}, vin {vin_vr} VR, vdd {vdd} V", flush=True)
-        convert.write_deck(folder, vin_vr, vdd, vddd)
-        convert.simulate(folder)
-        figures = evaluate(measure.read_table(folder / "convert.txt"), vdd, vddd)
+        _, _, vdd, vddd, table = convert.run_conversion("overrange")
+        figures = evaluate(table, vdd, vddd)
     except (MeasureError, OSError) as error:
         print(f"overrange: {error}", file=sys.stderr)
         return 1

@@ -72,10 +72,7 @@ def plot_inl(pyplot, folder, out):
     axes.set_xlabel("code")
     axes.set_ylabel("INL (LSB)")
     axes.set_title("Model INL at tt, 513 inputs across ±0.8 VR")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "model_inl.png", dpi=100)
+    save(figure, [axes], "model_inl.png")
 
 
 def plot_integrators(pyplot, folder):
@@ -93,10 +90,7 @@ def plot_integrators(pyplot, folder):
     axes.set_xlabel("time from the first slot (us)")
     axes.set_ylabel("differential output (V)")
     axes.set_title(f"Integrator outputs, one conversion at tt, vin = +{CONVERT_INPUT} VR")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "integrator_outputs.png", dpi=100)
+    save(figure, [axes], "integrator_outputs.png")
 
 
 def plot_wake(pyplot, folder):
@@ -111,11 +105,15 @@ def plot_wake(pyplot, folder):
     currents.set_ylabel("current (uA)")
     currents.set_xlabel("time (us), pd released at 5 us")
     levels.set_title("Bias wake-up after the power-down release at tt")
-    for axes in (levels, currents):
+    save(figure, [levels, currents], "bias_wake.png")
+
+
+def save(figure, panels, name):
+    for axes in panels:
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(DOC / "bias_wake.png", dpi=100)
+    figure.savefig(DOC / name, dpi=100)
 
 
 def main():
