@@ -51,7 +51,7 @@ convert: all
 
 # Shortest bench of every block at the crossed corners, outside CI
 .PHONY: crossings
-crossings: all
+crossings: all layout
 	$(PYTHON) benches/crossings.py --jobs 3
 
 # Drawn integrator1, from the kit's PCells
