@@ -229,6 +229,8 @@ let ib1_ua = i(vsib)*1e6
 echo "ota1_loop: bias ib1 $&ib1_ua uA, vcmi $&v(vcmi) V, vcmo $&v(vcmo) V"
 echo "ota1_loop: op input cm $&incm V (vcmi $&v(vcmi) V), output cm $&outcm V (vcmo $&v(vcmo) V)"
 echo "ota1_loop: op outputs $&v(o1p) $&v(o1n) V, cmfb gate $&v(x1.xota.cm) V"
+let op_diff = v(o1p) - v(o1n)
+set op_diff_fig = "$&op_diff"
 echo "ota1_loop: op folding nodes $&v(x1.xota.xp) $&v(x1.xota.xn) V, cascode gates $&v(gcp) $&v(gcn) V"
 if abs(incm_err) > 0.02
   echo "ota1_loop: input cm is $&incm_err V from vcmi"
@@ -395,12 +397,14 @@ set booster_ugf_fig = "$&booster_ugf_mhz"
 
 * gain with the outputs held at the converter's extremes
 * The dc memory of the summing nodes moves each output 0.22 V from the common
-* mode that the bias gives, one way and then the other.
+* mode that the bias gives, one way and then the other. Take out the
+* differential offset of the operating point first, so that a mismatch sample
+* reaches the same extremes.
 echo "ota1_loop: gain at the output extremes"
 set swing_fig = 1000
 foreach sign 1 -1
-  let dp = $shiftp_fig + $sign * 0.22
-  let dn = $shiftn_fig - $sign * 0.22
+  let dp = $shiftp_fig - $op_diff_fig / 2 + $sign * 0.22
+  let dn = $shiftn_fig + $op_diff_fig / 2 - $sign * 0.22
   alter vmsp dc = $&dp
   alter vmsn dc = $&dn
   op

@@ -183,7 +183,7 @@ C {lab_pin.sym} 1040 440 0 1 {name=l54 sig_type=std_logic lab=vssa}
 T {holds start low in power down} 960 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 440 0 0 {name=Mp3
 l=6u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -192,30 +192,7 @@ C {lab_pin.sym} 1380 410 0 1 {name=l55 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1340 440 0 0 {name=l56 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1380 470 0 1 {name=l57 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1380 440 0 1 {name=l58 sig_type=std_logic lab=vdda}
-T {1 uA for vcmi} 1300 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R1
-w=0.5u
-l=45u
-model=rppd
-body=vssa
-spiceprefix=X
-b=6
-m=1}
-C {lab_pin.sym} 0 630 0 1 {name=l59 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 0 690 0 1 {name=l60 sig_type=std_logic lab=vcmi_foot}
-T {164 k, its rise with temperature cancels Md1's fall} -60 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 660 0 0 {name=Md1
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 360 630 0 1 {name=l61 sig_type=std_logic lab=vcmi_foot}
-C {lab_pin.sym} 320 660 0 0 {name=l62 sig_type=std_logic lab=vcmi_foot}
-C {lab_pin.sym} 360 690 0 1 {name=l63 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 360 660 0 1 {name=l64 sig_type=std_logic lab=vssa}
-T {weak inversion, -0.6 mV/K at the core current} 280 710 0 0 0.2 0.2 {}
+T {0.5 uA for vcmi} 1300 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 660 0 0 {name=Ci
 model=cap_cmim
 w=36u
@@ -239,7 +216,7 @@ C {lab_pin.sym} 1040 660 0 1 {name=l70 sig_type=std_logic lab=vssa}
 T {vcmi to 0 V in power down} 960 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 660 0 0 {name=Mp4
 l=6u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -248,30 +225,7 @@ C {lab_pin.sym} 1380 630 0 1 {name=l71 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1340 660 0 0 {name=l72 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1380 690 0 1 {name=l73 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1380 660 0 1 {name=l74 sig_type=std_logic lab=vdda}
-T {1 uA for vcmo} 1300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R2
-w=0.5u
-l=42u
-model=rppd
-body=vssa
-spiceprefix=X
-b=3
-m=1}
-C {lab_pin.sym} 0 850 0 1 {name=l75 sig_type=std_logic lab=vcmo}
-C {lab_pin.sym} 0 910 0 1 {name=l76 sig_type=std_logic lab=vcmo_foot}
-T {88 k puts vcmo midway between ota1's two output stacks; its rise with temperature nearly cancels Md2's fall} -60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 880 0 0 {name=Md2
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 360 850 0 1 {name=l77 sig_type=std_logic lab=vcmo_foot}
-C {lab_pin.sym} 320 880 0 0 {name=l78 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 360 910 0 1 {name=l79 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 360 880 0 1 {name=l80 sig_type=std_logic lab=vcmo_foot}
-T {PMOS diode in its own n-well, short for a 0.5 V level} 280 930 0 0 0.2 0.2 {}
+T {0.5 uA for vcmo} 1300 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 880 0 0 {name=Co
 model=cap_cmim
 w=26u
@@ -531,8 +485,88 @@ C {lab_pin.sym} 1680 1760 0 0 {name=l258 sig_type=std_logic lab=readyb}
 C {lab_pin.sym} 1720 1790 0 1 {name=l259 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 1720 1760 0 1 {name=l260 sig_type=std_logic lab=vdda}
 T {drives the logic input} 1640 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R1
+w=0.5u
+l=92.6u
+model=rppd
+body=vssa
+spiceprefix=X
+b=15
+m=1}
+C {lab_pin.sym} 0 630 0 1 {name=l261 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 0 690 0 1 {name=l262 sig_type=std_logic lab=vcmi}
+T {750 k, sets vcmi with R3: 0.35 of the junction voltage plus 0.5 uA of PTAT current in 272 k} -60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 660 0 0 {name=R3
+w=0.5u
+l=90.4u
+model=rppd
+body=vssa
+spiceprefix=X
+b=8
+m=1}
+C {lab_pin.sym} 340 630 0 1 {name=l263 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 340 690 0 1 {name=l264 sig_type=std_logic lab=vssa}
+T {424 k} 280 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R2
+w=0.5u
+l=92.8u
+model=rppd
+body=vssa
+spiceprefix=X
+b=15
+m=1}
+C {lab_pin.sym} 0 850 0 1 {name=l265 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 0 910 0 1 {name=l266 sig_type=std_logic lab=vcmo}
+T {752 k, sets vcmo with R4: 0.49 of the junction voltage plus 0.5 uA of PTAT current in 376 k} -60 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 880 0 0 {name=R4
+w=0.5u
+l=88.2u
+model=rppd
+body=vssa
+spiceprefix=X
+b=15
+m=1}
+C {lab_pin.sym} 340 850 0 1 {name=l267 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 340 910 0 1 {name=l268 sig_type=std_logic lab=vssa}
+T {716 k} 280 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2030 0 0 {name=Mp5
+l=6u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 2000 0 1 {name=l269 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 2030 0 0 {name=l270 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 2060 0 1 {name=l271 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 20 2030 0 1 {name=l272 sig_type=std_logic lab=vdda}
+T {2 uA, keeps Mj conducting at -40 C beside both dividers} -60 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 2030 0 0 {name=Mj
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 360 2000 0 1 {name=l273 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 320 2030 0 0 {name=l274 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 360 2060 0 1 {name=l275 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 360 2030 0 1 {name=l276 sig_type=std_logic lab=vssa}
+T {junction diode: source and drain into its own grounded n-well, off channel} 280 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2030 0 0 {name=Mpd7
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 700 2000 0 1 {name=l277 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 660 2030 0 0 {name=l278 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 2060 0 1 {name=l279 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 700 2030 0 1 {name=l280 sig_type=std_logic lab=vssa}
+T {vjunction to 0 V in power down} 620 2080 0 0 0.2 0.2 {}
 T {Constant-gm bias} 0 -120 0 0 0.3 0.3 {}
 T {pd high turns the core off and pulls every output to a rail.} 0 -90 0 0 0.3 0.3 {}
-T {vcmi and vcmo are a diode Vgs plus the bias current in rppd, so their temperature drifts cancel.} 0 -65 0 0 0.3 0.3 {}
+T {vcmi and vcmo are each a fraction of a junction's forward voltage plus the PTAT core current in rppd, so their temperature drifts cancel and no threshold enters.} 0 -65 0 0 0.3 0.3 {}
 T {ready compares a quarter of the core current with a degenerated unit of Mn1, a scaled copy of the core's own balance,} 0 -40 0 0 0.3 0.3 {}
 T {so it trips near half the final current at every corner. Rh gives the hysteresis.} 0 -15 0 0 0.3 0.3 {}
