@@ -125,8 +125,8 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
    * - 23
      - At 105 C the codes drifted as the supply fell: -1531 at -0.75 VR at ss, tt and ff at 1.08 V (5 LSB), and the ratio of integrator1's input step to its reference step fell from -0.74998 to -0.74765. The constant-gm current rises with temperature and vcmo rose with it to 0.628 V at ss, 1.08 V, 105 C, while ota1's devices, sized for the typical current, needed more headroom than the 0.31 V that each output stack has at 1.08 V. ota1's gain at its output extremes fell to 37 dB.
      - breaks codes_corners inside the specification's range, and the three corners cannot see it
-     - vcmo and vcmi made flat over temperature with weak-inversion diodes. ota1 resized for the hot current: short, wide PMOS sources at 3.1 uA, wide PMOS and NMOS cascodes, a lower folding node. The levels still move with process, 40 mV high at ss.
-     - ota1_swing_gain, ota1_swing_gain_slow_hot and ota1_swing_gain_fast_low_supply (ota1's gain at +-0.22 V about the bias's common mode); codes_slow_hot, codes_fast_low_supply and their model_agreement rows; bias_vcmo_cold, bias_vcmo_hot, bias_vcmi_cold and bias_vcmi_hot, three of which stand in ``signoff/pending`` with their figures
+     - vcmo and vcmi first made flat over temperature with MOS diodes, which left them 40 mV high at ss, then taken as a fraction of a forward-biased junction's voltage plus the PTAT core current in rppd, which holds them within 16 mV of 0.55 V and 12 mV of 0.40 V at every process, supply and temperature in DC operating points of the schematic. ota1 resized for the hot current: short, wide PMOS sources at 3.1 uA, wide PMOS and NMOS cascodes, a lower folding node.
+     - ota1_swing_gain, ota1_swing_gain_slow_hot and ota1_swing_gain_fast_low_supply (ota1's gain at +-0.22 V about the bias's common mode); codes_slow_hot, codes_fast_low_supply and their model_agreement rows; bias_vcmo_cold, bias_vcmo_hot, bias_vcmi_cold and bias_vcmi_hot
    * - 24
      - The sequencer's rounding constant was 25441755 where ceil(1024 x 2^26 / 2701) is 25442236, so 117 magnitudes of N that a conversion can reach rounded one LSB toward zero. N = -4037 gave -1530, not -1531. The logic bench's 1 LSB bound at ten inputs could not see it.
      - a 1 LSB error at 3% of the codes

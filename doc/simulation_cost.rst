@@ -77,6 +77,16 @@ Maximum step
 
 A maximum step of 10 ns saved about 14% of the conversion window, but moved integrator1's output at a slot end by up to 217 uV, so the step stays at 2 ns (see Longer maximum step moves the integrator states).
 
+Sparse solver
+-------------
+
+ngspice here is built with KLU. The same partial deck (tt, +0.5 VR, stopped at 22.5 us, integrator1 extracted) was run twice side by side, once with ``.options klu``, on the circuit of commit e9f1149 while other runs loaded the machine. Both took 28,257 accepted and 5,537 rejected time points and 102,205 iterations, so the solver did not change the trajectory. The analysis took 357 s with KLU against 378 s with the default solver, 5% less, which matches the share of factoring and solving in the table above. It was not taken into convert, because 5% of each conversion does not bring the sign-off near its aim and every conversion would have to be run again to show the codes unchanged.
+
+Wall time of the sign-off
+-------------------------
+
+In the whole ``.ci/run`` on commit 0d9097f the configuration snipe_tally ran 16 conversions. signoff started its jobs in the order of the rows, eight at a time, as the start times of the run folders show. The first eight conversions ran from minute 0 to between 45 and 49, six more with the short benches beside them from minute 46 to 89, and the two conversions at the crossings, whose rows come last, from minute 71 to 105. Each conversion took 27 to 42 min of simulation and 5 to 7 min for the model's block runs. The benches other than convert took about 45 min of one core in all, the model bench 6 to 8 min a corner and the flow 3 min. Sixteen conversions of 35 to 45 min on eight cores need about 90 min however they are ordered, so the 30-minute aim cannot be met while the rows ask for them and a conversion costs what it does. The item stays open in the pending list with the wall time of the last whole run.
+
 Result
 ------
 
