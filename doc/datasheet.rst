@@ -327,6 +327,35 @@ Currents
 
 At ss, 1.08 V and 105 C the analog current over a conversion is 85.1 uA. The constant-gm bias holds the transconductance, so the OTA currents rise with temperature by design.
 
+Common-mode levels
+------------------
+
+The bias makes vcmi for the top plates and OTA inputs and vcmo for the output common mode. Each is a fraction of a forward-biased junction's voltage plus the PTAT core current in rppd, so the two terms cancel over temperature and no MOS threshold enters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - slow, -40 C
+     - slow at 105 C
+     - fast
+     - Limit
+   * - vcmi
+     - 0.405 V
+     - 0.393 V
+     - 0.391 V
+     - 0.406 V
+     - 0.38 to 0.42 V at ss, 1.08 V
+   * - vcmo
+     - 0.557 V
+     - 0.540 V
+     - 0.537 V
+     - 0.558 V
+     - 0.53 to 0.57 V at ss, 1.08 V
+
+These come from ``signoff sim`` of wake_pd on the schematic bias of commit 22d0756. In DC operating points of the schematic at 1.08 and 1.32 V, at -40, 27 and 105 C, with tt, ss and ff transistors under their own passives and under the other corner's, vcmi stays within 12 mV of 0.40 V and vcmo within 16 mV of 0.55 V.
+
 Noise
 -----
 
@@ -348,7 +377,7 @@ Area
      - 1,023 cells on a core of 144.96 by 143.64 um (20,822 um²)
      - routed
    * - bias
-     - 19,758 um²
+     - 38,076 um²
      - estimate
    * - integrator2 with ota2
      - 4,907 um²
@@ -360,7 +389,7 @@ Area
      - 19,919 um²
      - estimate
 
-``make area`` gives the estimates. It sums a footprint for every device of each schematic and scales the sum by the drawn integrator1's ratio of cell area to device footprint (3.77 on the present netlists). The analog blocks then take about 59,400 um² and the sequencer's core 20,822 um², about 80,200 um² in all. The estimate leaves out the wiring between the blocks and the supply rings, and the bias and the drivers are dominated by long resistors, large reservoir capacitors and long-channel devices, whose footprint scales less well than the array and the OTA of integrator1.
+``make area`` gives the estimates. It sums a footprint for every device of each schematic and scales the sum by the drawn integrator1's ratio of cell area to device footprint (3.77 on the present netlists). The analog blocks then take about 77,700 um² and the sequencer's core 20,822 um², about 98,500 um² in all. Much of the bias's estimate is the 57 rppd segments of its two level dividers (see Common-mode levels). The estimate leaves out the wiring between the blocks and the supply rings, and the bias and the drivers are dominated by long resistors, large reservoir capacitors and long-channel devices, whose footprint scales less well than the array and the OTA of integrator1.
 
 Plots
 -----
@@ -369,15 +398,15 @@ Plots
 
 .. figure:: model_inl.png
 
-   INL of the model at tt over 513 inputs, with ota1's offset at three sigma and with none (model, ``make plots`` on commit 4e5a5ee).
+   INL of the model at tt over 513 inputs, with ota1's offset at three sigma (0.452 LSB) and with none (0.483 LSB) (model, ``make plots`` on the circuit of commit 22d0756).
 
 .. figure:: integrator_outputs.png
 
-   Differential outputs of both integrators over one conversion at tt and +0.5 VR (extracted integrator1, ``make plots`` on commit 4e5a5ee, when ten phase lines had an early-only driver that was later taken out; the code, 1024, is the same with either driver).
+   Differential outputs of both integrators over one conversion at tt and +0.5 VR, code 1024 (extracted integrator1, ``make plots`` on the circuit of commit 22d0756).
 
 .. figure:: bias_wake.png
 
-   vcmi, vcmo and the two OTA bias currents after the power-down release at tt (schematic, ``make plots`` on commit 4e5a5ee).
+   vcmi, vcmo and the two OTA bias currents after the power-down release at tt (schematic, ``make plots`` on the circuit of commit 22d0756).
 
 .. figure:: integrator1_layout.png
 
@@ -388,6 +417,5 @@ Known limitations
 
 The following items stand open in ``signoff/pending``:
 
-- vcmo and vcmi hold within about 10 mV over temperature, but they carry the threshold shift of their diodes from ss to ff. vcmo is 0.577 V at ss, 1.08 V, 105 C against the 0.53 to 0.57 V of its row, and vcmi is 0.432 to 0.436 V at ss against 0.38 to 0.42 V. ota1 is sized for that spread, and its gain at its output extremes stays above 66 dB at every corner and crossing.
 - The late fall of the phase lines misses its 1 to 2 ns window at two crossed corners (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C). No code has been seen to move from it.
-- At ff, 1.08 V and 105 C the bias's vcmi dips about 60 mV when integrator1's reset opens, which offsets ota1's input common mode in period 0. The code at +0.5 VR there is exact.
+- At ff, 1.08 V and 105 C the bias's vcmi dips about 46 mV when integrator1's reset opens, and ota1's input common mode sits 21 to 34 mV below vcmi over period 0 (partial transient of convert's deck to 14 us on commit 22d0756). The code at +0.5 VR there is exact.

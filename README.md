@@ -44,11 +44,11 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
 | ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.69 us | 3.19 us | | extracted |
 | integrator1 reference transfer on the bias cell (integrator1_alpha, signoff/integrator1.toml) | 0.495 to 0.505 | 0.50082 | 0.50144 | 0.50076 | | extracted (4f8a868) |
 | ota2 loop phase margin (ota2_phase_margin and its two crossing rows) | at least 55° | 85.3° | 84.8° | 85.0° | 84.8° at ss 105 C, 85.4° at ff −40 C | schematic |
-| vcmo from the bias (bias_vcmo_cold, bias_vcmo_hot) | 0.53 to 0.57 V at ss, 1.08 V | 0.538 V | 0.568 V | 0.501 V | 0.577 V at sh (missed, pending) | schematic |
-| vcmi from the bias (bias_vcmi_cold, bias_vcmi_hot) | 0.38 to 0.42 V at ss, 1.08 V | 0.399 V | 0.436 V (missed, pending) | 0.372 V | 0.432 V at sh (missed, pending) | schematic |
-| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 3.01 us | 3.80 us | 2.70 us | 3.85 us at sh | schematic |
-| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 3.01 us worst | | | | schematic |
-| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.08 us | | schematic |
+| vcmo from the bias (bias_vcmo_cold, bias_vcmo_hot) | 0.53 to 0.57 V at ss, 1.08 V | 0.557 V | 0.540 V | 0.558 V | 0.537 V at sh | schematic |
+| vcmi from the bias (bias_vcmi_cold, bias_vcmi_hot) | 0.38 to 0.42 V at ss, 1.08 V | 0.405 V | 0.393 V | 0.406 V | 0.391 V at sh | schematic |
+| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 3.92 us | 4.55 us | 3.56 us | 4.93 us at sh | schematic |
+| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 3.93 us worst | | | | schematic |
+| Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.07 us | | schematic |
 | Power-down current (power_down_current) | at most 2 uA | 0.014 uA | 0.0011 uA | 0.71 uA | | extracted |
 | Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.73 uA | | extracted |
 | Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.25 | 0.21 | 0.33 | | extracted |
@@ -63,7 +63,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
 | Routed sequencer cells, fill excluded (flow_cells) | at most 1,200 | 1,023 | | | | routed |
 | Routed sequencer core area (flow_core_area) | at most 21,025 um² | 20,822 um² | | | | routed |
 
-The levels vcmo and vcmi hold within about 10 mV over temperature at each process, but they carry the shift of their diodes' thresholds from ss to ff, so vcmo is 0.538 V at tt, 0.568 to 0.577 V at ss and 0.501 V at ff. ota1 is sized for that spread and for the bias current at 105 C, and it keeps at least 66 dB at its output extremes at every corner and at both crossings. `doc/failures/bias_levels_temperature.rst` and `doc/failures/ota1_swing_headroom.rst` give the figures and the designs that were tried.
+vcmo and vcmi are each a fraction of a forward-biased junction's voltage plus the PTAT core current in rppd, so no MOS threshold enters them. In DC operating points of the schematic over every process, supply and temperature of the range, passives crossed too, vcmi stays within 12 mV of 0.40 V and vcmo within 16 mV of 0.55 V. ota1 is sized for the bias current at 105 C. `doc/failures/bias_levels_temperature.rst` and `doc/failures/ota1_swing_headroom.rst` give the figures and the designs that were tried.
 
 The drawn integrator1 is 149.6 by 94.7 um (14,162 um²), and its extraction adds 1,120 fF of wiring and plate-to-substrate capacitance in all (signoff run of signoff/integrator1.toml in the same `.ci/run`). The cell passes the kit's KLayout DRC with no errors and matches its schematic in LVS, and the planted layout fault (one Ci1p unit's bottom plate joined to c1n) makes LVS fail. Each summing-node lane is shielded with vssa, so every extracted coupling from a summing node to a net of the other side matches its mirror within 1 fF, which a test of the extraction checks. The capacitor array is the plan's 4 by 4 common-centroid array and the input pair is interdigitated, but ota1's current sources, cascodes and boosters are drawn as pairs mirrored about the horizontal axis rather than side by side or interleaved, so a vertical gradient reaches them as an offset, which the two halves of each conversion cancel. ota1's loop unity gain lies below the plan's 25 to 35 MHz because of the extracted load on its summing nodes and outputs, and the transfer still settles within its window (`doc/failures/ota1_loop_bandwidth_extracted.rst`).
 
