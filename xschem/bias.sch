@@ -565,6 +565,15 @@ C {lab_pin.sym} 660 2030 0 0 {name=l278 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 700 2060 0 1 {name=l279 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 700 2030 0 1 {name=l280 sig_type=std_logic lab=vssa}
 T {vjunction to 0 V in power down} 620 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 2030 0 0 {name=Cj
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1020 2000 0 1 {name=l281 sig_type=std_logic lab=vjunction}
+C {lab_pin.sym} 1020 2060 0 1 {name=l282 sig_type=std_logic lab=vssa}
+T {0.6 pF: with only its junction capacitance the node stopped the slow conversion with timestep too small} 960 2080 0 0 0.2 0.2 {}
 T {Constant-gm bias} 0 -120 0 0 0.3 0.3 {}
 T {pd high turns the core off and pulls every output to a rail.} 0 -90 0 0 0.3 0.3 {}
 T {vcmi and vcmo are each a fraction of a junction's forward voltage plus the PTAT core current in rppd, so their temperature drifts cancel and no threshold enters.} 0 -65 0 0 0.3 0.3 {}
