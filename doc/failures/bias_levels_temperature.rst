@@ -172,6 +172,11 @@ From `signoff sim` of wake_pd, ota1_loop, ota1_cm_step, ota2_loop, wake_ramp and
 
 Before the change bias_ua was 15.0, 10.2 and 22.2 uA and the wake-up 3.01, 3.80 and 2.70 us at tt, slow and fast. The wake-up is longer because the levels now settle into the same capacitors through 271 k and 367 k, where the old ones saw 164 k and 88 k in series with a diode. The power-down current at the fast corner is 0.710 uA, as before. The rows bias_vcmo_cold, bias_vcmo_hot, bias_vcmi_cold and bias_vcmi_hot are met, and ota1's gain at its output extremes is 70.4 dB at ss, 1.08 V, 105 C and 68.7 dB at ff, 1.08 V, 105 C.
 
+Junction node and the slow conversion
+-------------------------------------
+
+In the first whole ``.ci/run`` with the junction reference (commit 241ee71) the conversion at the slow corner and 0 stopped with "timestep too small" at 14.98 us, in period 4 of the first half, and the log named no node. The other eight conversions at tt, slow and fast gave exact codes. The same deck, stopped at 15.5 us, stopped at the same point when run again. With a 0.6 pF cap_cmim (Cj, 20 by 20 um) from vjunction to vssa it ran past it. Before Cj, vjunction had only the junction capacitance of Mj and Mp5's drain, a few femtofarads behind the diode's small-signal resistance of roughly 15 kΩ by estimate, a pole far faster than any time step of the conversion. Cj moves the slow wake-up from 4.55 to 4.81 us and leaves the levels unchanged. As with the earlier stops of this kind (Conversion stops at the slow corner), the run passing its old stopping point shows that this stop is gone for this circuit, not that every other trajectory is safe, and convert still fails on any "timestep too small".
+
 With vcmo 20 mV higher at tt, one mismatch sample of ota1_loop first stopped in the check of its output extremes. The cause was the bench, not the headroom (see ota1's extremes and the mismatch offset).
 
 At ff, 1.08 V and 105 C, over the first period of a conversion (a partial transient of convert's deck to 14 us), vcmi dips 46 mV when integrator1's reset opens, against 52 mV with the old levels, and ota1's input common mode sits 21 to 34 mV below vcmi in both.
