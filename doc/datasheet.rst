@@ -14,7 +14,7 @@ Each figure below is marked with its source:
 - **routed**: the sequencer after the kit's OpenROAD flow.
 - **estimate**: a figure computed from the devices, not from a layout or a simulation of the whole.
 
-Unless a row says otherwise, the transistor figures come from the sign-off run of ``signoff/snipe_tally.toml`` inside the whole ``.ci/run`` on a clean clone of commit e1c2f8a, with integrator1 extracted. The analog circuit (schematics, layout script and analog top) of the present design is exactly that of e1c2f8a. What changed since is the sequencer's scaler, which moves done twelve clocks later and leaves every code, and the model's parameter sources. The model figures come from ``signoff sim signoff/snipe_tally.toml model`` at each corner on commit 46af563, which holds the present model and circuit, and the sequencer's figures from ``signoff sim`` of the logic and flow benches on the serial scaler (commit 0835e20). The corners of that run are:
+Unless a row says otherwise, the transistor figures come from the sign-off run of ``signoff/snipe_tally.toml`` inside the whole ``.ci/run`` on a clean clone of commit 92e2247, with integrator1 extracted, and so do the model figures at tt, slow and fast and the sequencer's figures. The analog circuit of the present design is exactly that of 92e2247. The model's figures at the two crossings come from ``signoff sim signoff/snipe_tally.toml model`` on the same circuit (commit c714b8d) and are marked so. The corners of that run are:
 
 .. list-table::
    :header-rows: 1
@@ -149,10 +149,10 @@ After pd falls, or after the supplies ramp up with pd low, the bias raises ready
      - 160 clocks, 10 us
      - RTL
    * - Bias within 2% of final after the pd release
-     - 3.01 us at tt, 3.80 us at slow, 2.70 us at fast (limit 10 us)
+     - 4.03 us at tt, 4.81 us at slow, 3.61 us at fast, 5.01 us at ss, 1.08 V, 105 C (limit 10 us)
      - schematic, wake_pd
    * - Bias within 2% of final after the supply reaches 1.08 V on a 100 us ramp
-     - 0 us at tt and slow, 1.08 us at fast (limit 10 us)
+     - 0 us at tt and slow, 1.07 us at fast (limit 10 us)
      - schematic, wake_ramp
 
 Accuracy
@@ -194,7 +194,7 @@ The code error is the distance of the code from the ideal code (−1536, 0 and 1
      - 1024
      - 0 LSB (limit 3 LSB)
 
-Over five fixed-seed mismatch samples of every device at tt, the code at 0 is 0 in each sample (extracted integrator1 with the kit's mismatch models). The two halves of each conversion cancel ota1's input offset, whose three-sigma value over eight seeds is 5.6 mV at tt.
+Over five fixed-seed mismatch samples of every device at tt, the code at 0 is 0 in each sample (extracted integrator1 with the kit's mismatch models). The two halves of each conversion cancel ota1's input offset, whose three-sigma value over eight seeds is 4.5 mV at tt.
 
 The model converts 513 inputs across ±0.8 VR and finds each code transition by bisection to a thousandth of an LSB. Its INL is the worst distance of the transitions from their best-fit line. The model's code at each test input agrees with the transistor code within the figures below (model_agreement).
 
@@ -207,32 +207,32 @@ The model converts 513 inputs across ±0.8 VR and finds each code transition by 
      - Model against transistor code
      - Source
    * - tt
-     - 0.50 LSB
+     - 0.45 LSB
      - 0.48 LSB
      - 0 LSB at every test input
      - model
    * - slow
      - 0.45 LSB
-     - 0.47 LSB
+     - 0.48 LSB
      - 0 LSB at every test input
      - model
    * - fast
      - 0.46 LSB
-     - 0.49 LSB
+     - 0.48 LSB
      - 0 LSB at every test input
      - model
    * - sh
-     - 0.55 LSB
+     - 0.50 LSB
      - 0.50 LSB
      - 0 LSB at −0.75 VR
-     - model
+     - model (c714b8d)
    * - fl
-     - 0.52 LSB
+     - 0.49 LSB
      - 0.50 LSB
      - 0 LSB at +0.5 VR
-     - model
+     - model (c714b8d)
 
-The agreement column compares the model bench's codes with the transistor codes of the run on e1c2f8a. Every sign-off conversion also runs the model at its own input and prints the difference (model_lsb).
+Every sign-off conversion runs the model at its own input with its parameters from block simulations at the same corner and prints the difference from the transistor code (model_lsb). It was 0 in all sixteen conversions of the run on 92e2247, the five mismatch samples included.
 
 The model takes its parameters at each corner from block simulations on the same netlists as the converter. alpha1 and alpha2 come from a reference transfer of each integrator on its transistors (int1_step on the extracted integrator1, int2_step on integrator2), against the drawn ratio of 0.5. The gains and unity gains come from the loop decks, the transfer window from the phase-line driver, and ota1's offset from eight fixed-seed mismatch runs.
 
@@ -249,28 +249,28 @@ The model takes its parameters at each corner from block simulations on the same
      - ota1 offset, three sigma
    * - tt
      - 0.50091
-     - 0.49772
-     - 77.4 dB
-     - 49.4 dB
+     - 0.49778
+     - 77.5 dB
+     - 49.7 dB
      - 18.1 MHz
      - 121.6 ns
-     - 5.57 mV
+     - 4.47 mV
    * - slow
-     - 0.50151
-     - 0.49797
+     - 0.50146
+     - 0.49774
      - 78.6 dB
-     - 49.6 dB
-     - 15.8 MHz
+     - 49.0 dB
+     - 15.9 MHz
      - 120.1 ns
-     - 5.54 mV
+     - 4.48 mV
    * - fast
      - 0.50088
-     - 0.49763
-     - 74.8 dB
-     - 48.4 dB
+     - 0.49782
+     - 75.2 dB
+     - 49.1 dB
      - 20.7 MHz
      - 122.3 ns
-     - 5.46 mV
+     - 4.31 mV
 
 The limit is 1 LSB of INL. A floor of about 0.45 LSB comes from mapping the 5,402 raw levels onto 4,096 codes and is a real differential nonlinearity of the converter.
 
@@ -307,14 +307,14 @@ Currents
      - Limit
      - Source
    * - Analog supply current, averaged over a conversion
-     - 78.2 uA
-     - 51.8 uA
-     - 119.1 uA
+     - 79.2 uA
+     - 52.6 uA
+     - 120.5 uA
      - 220 uA at tt
      - extracted, convert
    * - Analog supply current in power-down, logic held in reset
      - 0.014 uA
-     - 0.001 uA
+     - 0.0015 uA
      - 0.71 uA
      - 2 uA
      - extracted, pd_current
@@ -325,7 +325,7 @@ Currents
      - 2 uA
      - extracted, pd_current_split
 
-At ss, 1.08 V and 105 C the analog current over a conversion is 85.1 uA. The constant-gm bias holds the transconductance, so the OTA currents rise with temperature by design.
+The analog current over a conversion is 86.3 uA at ss, 1.08 V, 105 C and 112.9 uA at ff, 1.08 V, 105 C. The constant-gm bias holds the transconductance, so the OTA currents rise with temperature by design.
 
 Common-mode levels
 ------------------
@@ -354,7 +354,7 @@ The bias makes vcmi for the top plates and OTA inputs and vcmo for the output co
      - 0.558 V
      - 0.53 to 0.57 V at ss, 1.08 V
 
-These come from ``signoff sim`` of wake_pd on the schematic bias of commit 22d0756. In DC operating points of the schematic at 1.08 and 1.32 V, at -40, 27 and 105 C, with tt, ss and ff transistors under their own passives and under the other corner's, vcmi stays within 12 mV of 0.40 V and vcmo within 16 mV of 0.55 V.
+These come from wake_pd in the run on 92e2247 (schematic bias). In DC operating points of the schematic at 1.08 and 1.32 V, at -40, 27 and 105 C, with tt, ss and ff transistors under their own passives and under the other corner's, vcmi stays within 12 mV of 0.40 V and vcmo within 16 mV of 0.55 V.
 
 Noise
 -----

@@ -85,7 +85,7 @@ ngspice here is built with KLU. The same partial deck (tt, +0.5 VR, stopped at 2
 Wall time of the sign-off
 -------------------------
 
-In the whole ``.ci/run`` on commit 0d9097f the configuration snipe_tally ran 16 conversions. signoff started its jobs in the order of the rows, eight at a time, as the start times of the run folders show. The first eight conversions ran from minute 0 to between 45 and 49, six more with the short benches beside them from minute 46 to 89, and the two conversions at the crossings, whose rows come last, from minute 71 to 105. Each conversion took 27 to 42 min of simulation and 5 to 7 min for the model's block runs. The benches other than convert took about 45 min of one core in all, the model bench 6 to 8 min a corner and the flow 3 min. Sixteen conversions of 35 to 45 min on eight cores need about 90 min however they are ordered, so the 30-minute aim cannot be met while the rows ask for them and a conversion costs what it does. The item stays open in the pending list with the wall time of the last whole run.
+In the whole ``.ci/run`` on commit 0d9097f the configuration snipe_tally ran 16 conversions. signoff started its jobs in the order of the rows, eight at a time, as the start times of the run folders show. The first eight conversions ran from minute 0 to between 45 and 49, six more with the short benches beside them from minute 46 to 89, and the two conversions at the crossings, whose rows come last, from minute 71 to 105. Each conversion took 27 to 42 min of simulation and 5 to 7 min for the model's block runs. The benches other than convert took about 45 min of one core in all, the model bench 6 to 8 min a corner and the flow 3 min. Sixteen conversions of 35 to 45 min on eight cores need about 90 min however they are ordered, so the 30-minute aim cannot be met while the rows ask for them and a conversion costs what it does. The whole run on commit 92e2247, with the junction-referenced bias, took 131 min. Its first eight conversions took 37 min each, the next six 38 min, and the two at the crossings, started 64 min after the first ones, 44 min, while the nine conversions of ``make crossings`` shared the machine for the last 50 min. The faults check added 18.5 min at the end. The item stays open in the pending list with the wall time of the last whole runs.
 
 Result
 ------

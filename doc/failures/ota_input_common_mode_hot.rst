@@ -12,16 +12,16 @@ Output common mode. During the reset the output common mode sat 37 mV above vcmo
 
 Input common mode drift. After the reset opens, the summing-node island (sp with the Ci2 and Cs2 top plates, about 300 fF) has no dc path, and it rose by about 10 mV/us. Each device terminal on the island was given a 0 V ammeter and the currents were averaged from 9 to 12 us of the transient. The current into each side is listed below.
 
-=====================================================  ============
-Device (one side)                                        Into island
-=====================================================  ============
+========================================================  ============
+Device (one side)                                         Into island
+========================================================  ============
 keep NMOS MNKPS, 6/0.5 um, gate on vdda                   +1.73 nA
 transfer NMOS MNTREP, 1/0.5 um, gate on vdda              +0.30 nA
 swap PMOS MPWPS and MPWNS, 6/0.13 um, drains on island    +0.27 nA
 keep PMOS MPKPS, 6/0.13 um                                +0.19 nA
 swap NMOS, reset NMOS, top-plate PMOS and NMOS            -0.07 nA
 OTA input PMOS gate                                       -0.04 nA
-=====================================================  ============
+========================================================  ============
 
 The two NMOS that are held on pass about 0.6 nA for each um² of gate, so the leak is gate tunnelling from the keep and transfer lines into the channel. The PMOS halves add junction leakage from their wells on vdda. The input pair's own gate current is small. The fix keeps the Ci2 keep and swap switches on the output side at 6/0.5 with 6/0.13, and makes the eight on the summing side 1/0.5 um NMOS with 1/0.13 um PMOS, the size of the top-plate switches. Their on-resistance stays under 5 kOhm at ss, -40 C and 1.08 V, far below the loop's unity-gain frequency with Ci2. The leak fell to about 0.65 nA a side.
 

@@ -26,7 +26,7 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the macro with its source. integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs and the reference-transfer benches of both integrators, and with them the model's gains and capacitor ratios, take ib, vcmi and vcmo from the bias cell at the same corner. The Source column says where each figure comes from: extracted (a bench that holds the extracted integrator1), schematic (schematic blocks only), model (the real-number model with its parameters from block simulations at the same corner), RTL, or routed (the sequencer after the flow, with its extracted parasitics). The transistor figures are from one whole run of `.ci/run` on a clean clone of commit e1c2f8a, which ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose only failing rows are the three bias-level rows listed in `signoff/pending`. The analog circuit of the present design is exactly that of e1c2f8a. Since then the sequencer scales the code serially, which moves done twelve clocks later, and the model takes its capacitor ratios from transients. The model rows come from `signoff sim` of the model bench on commit 46af563, the sequencer's rows from `signoff sim` of the logic and flow benches on commit 0835e20, and integrator1_alpha from `signoff sim` of int1_step on commit 4f8a868, whose deck now takes its levels from the bias cell. A conversion at tt and +0.5 VR on the serial scaler (commit 4e5a5ee, in `make plots`, with early-only drivers on ten phase lines that were taken out afterwards) gave 1024 with done at the new time and model_lsb 0. The report calls a row "met on the schematic" whenever any block of the run is still a schematic. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the macro with its source. integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs and the reference-transfer benches of both integrators, and with them the model's gains and capacitor ratios, take ib, vcmi and vcmo from the bias cell at the same corner. The Source column says where each figure comes from: extracted (a bench that holds the extracted integrator1), schematic (schematic blocks only), model (the real-number model with its parameters from block simulations at the same corner), RTL, or routed (the sequencer after the flow, with its extracted parasitics). The transistor, model and sequencer figures are from one whole run of `.ci/run` on a clean clone of commit 92e2247, whose analog circuit is the present one, with an empty HOME. It ended in SIGNOFF PASS for both configurations. The model's figures at the two crossings come from `signoff sim` of the model bench on the same circuit (commit c714b8d), and integrator1_alpha comes from the integrator1 sign-off of the same run. The report calls a row "met on the schematic" whenever any block of the run is still a schematic. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
 
 | Row | Limit | tt | slow | fast | Crossing | Source |
 |---|---|---|---|---|---|---|
@@ -34,28 +34,28 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
 | Code error at −0.75 VR at sh and +0.5 VR at fl (codes_slow_hot, codes_fast_low_supply) | 3 LSB | | | | 0 LSB at sh (−1536) and at fl (1024) | extracted |
 | Model code against the transistor code (model_agreement and its two crossing rows) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0 LSB at sh and fl | model against extracted |
 | Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | | extracted |
-| Active analog current (active_current) | 220 uA at tt | 78.2 uA | 51.8 uA | 119.1 uA | | extracted |
-| ota1 DC gain (ota1_dc_gain, ota1_dc_gain_fast_low_supply) | at least 60 dB | 77.4 dB | 78.6 dB | 74.8 dB | 73.5 dB at fl | extracted |
-| ota1 DC gain with its outputs 0.22 V each side of the bias's common mode (ota1_swing_gain and its two crossing rows) | at least 60 dB | 76.8 dB | 76.9 dB | 68.0 dB | 67.6 dB at sh, 66.5 dB at fl | extracted |
-| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 81.4° | 83.3° | 80.1° | | extracted |
-| ota1 loop unity gain (printed by ota1_loop, no row) | plan: 25 to 35 MHz at tt | 18.1 MHz | 15.8 MHz | 20.7 MHz | | extracted |
-| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 72.6° | 72.7° | 72.3° | | extracted |
-| ota1 mismatch, five samples at tt: gain, loop and booster margin | 60 dB, 55°, 55° | 77.1 dB, 81.2°, 72.1° worst | | | | extracted |
-| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.19 us | 3.69 us | 3.19 us | | extracted |
-| integrator1 reference transfer on the bias cell (integrator1_alpha, signoff/integrator1.toml) | 0.495 to 0.505 | 0.50082 | 0.50144 | 0.50076 | | extracted (4f8a868) |
-| ota2 loop phase margin (ota2_phase_margin and its two crossing rows) | at least 55° | 85.3° | 84.8° | 85.0° | 84.8° at ss 105 C, 85.4° at ff −40 C | schematic |
+| Active analog current (active_current) | 220 uA at tt | 79.2 uA | 52.6 uA | 120.5 uA | 86.3 uA at sh, 112.9 uA at fl | extracted |
+| ota1 DC gain (ota1_dc_gain, ota1_dc_gain_fast_low_supply) | at least 60 dB | 77.5 dB | 78.6 dB | 75.2 dB | 73.7 dB at fl | extracted |
+| ota1 DC gain with its outputs 0.22 V each side of the bias's common mode (ota1_swing_gain and its two crossing rows) | at least 60 dB | 76.8 dB | 77.3 dB | 74.0 dB | 70.4 dB at sh, 68.8 dB at fl | extracted |
+| ota1 loop phase margin (ota1_phase_margin) | at least 55° | 81.4° | 82.9° | 80.3° | | extracted |
+| ota1 loop unity gain (printed by ota1_loop, no row) | plan: 25 to 35 MHz at tt | 18.1 MHz | 15.9 MHz | 20.7 MHz | | extracted |
+| ota1 booster phase margin (ota1_booster_phase_margin) | at least 55° | 72.6° | 72.7° | 72.2° | | extracted |
+| ota1 mismatch, five samples at tt: gain, loop and booster margin | 60 dB, 55°, 55° | 77.1 dB, 81.3°, 71.6° worst | | | | extracted |
+| ota1 CMFB settling to 1 mV (ota1_cmfb_settling) | at most 5 us | 3.69 us | 3.69 us | 3.69 us | | extracted |
+| integrator1 reference transfer on the bias cell (integrator1_alpha, signoff/integrator1.toml) | 0.495 to 0.505 | 0.50082 | 0.50139 | 0.50077 | | extracted |
+| ota2 loop phase margin (ota2_phase_margin and its two crossing rows) | at least 55° | 85.3° | 85.2° | 84.9° | 84.9° at ss 105 C, 85.4° at ff −40 C | schematic |
 | vcmo from the bias (bias_vcmo_cold, bias_vcmo_hot) | 0.53 to 0.57 V at ss, 1.08 V | 0.557 V | 0.540 V | 0.558 V | 0.537 V at sh | schematic |
 | vcmi from the bias (bias_vcmi_cold, bias_vcmi_hot) | 0.38 to 0.42 V at ss, 1.08 V | 0.405 V | 0.393 V | 0.406 V | 0.391 V at sh | schematic |
-| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 3.92 us | 4.55 us | 3.56 us | 4.93 us at sh | schematic |
-| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 3.93 us worst | | | | schematic |
+| Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 4.03 us | 4.81 us | 3.61 us | 5.01 us at sh | schematic |
+| Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 4.04 us worst | | | | schematic |
 | Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.07 us | | schematic |
-| Power-down current (power_down_current) | at most 2 uA | 0.014 uA | 0.0011 uA | 0.71 uA | | extracted |
+| Power-down current (power_down_current) | at most 2 uA | 0.014 uA | 0.0015 uA | 0.71 uA | | extracted |
 | Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.73 uA | | extracted |
 | Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.25 | 0.21 | 0.33 | | extracted |
 | Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | | schematic |
 | Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | | schematic |
 | Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.37 ns | 1.82 ns | 1.12 ns | | schematic |
-| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.50 LSB | 0.45 LSB | 0.46 LSB | 0.55 LSB at sh, 0.52 LSB at fl | model (46af563) |
+| Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.45 LSB | 0.45 LSB | 0.46 LSB | 0.50 LSB at sh, 0.49 LSB at fl (c714b8d) | model |
 | Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | | RTL (Icarus) |
 | Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | | RTL (Icarus) |
 | Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.263 ns | 0.104 ns | | routed |
@@ -69,9 +69,9 @@ The drawn integrator1 is 149.6 by 94.7 um (14,162 um²), and its extraction adds
 
 ![integrator1](doc/integrator1_layout.png)
 
-`doc/crossings.rst` holds each block's shortest testbench at five crossings of the specification's ranges, run on commit e5ffcbb with integrator1 extracted, before the bias, ota1, ota2 and integrator2 changes listed above. It has not been regenerated for the present circuit, so `signoff/pending` lists it. `make crossings` now also runs the converter at ss, tt and ff at 1.08 V and 105 C at the three test inputs. The two crossing rows of the sign-off configuration cover ss at −0.75 VR and ff at +0.5 VR on the present circuit. The phase-line late fall missed its window at two crossings of that record (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C), and a driver that met the window everywhere moved the code at tt and +0.5 VR by 1 LSB, so it was not kept, and the case stands in `signoff/pending`.
+`doc/crossings.rst` holds each block's shortest testbench at five crossings of the specification's ranges and nine whole conversions at 1.08 V and 105 C (tt, ss and ff at −0.75 VR, 0 and +0.5 VR), generated by `make crossings` on commit c714b8d with integrator1 extracted. Every one of the nine codes is exact (−1536, 0 and 1024) with model_lsb 0, against codes 5 to 6 LSB low (−1531 at ss, −1530 at tt and ff) at −0.75 VR at the same three points before the bias, ota1 and the scaler were reworked. The only misses are the phase-line late fall at two crossings (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C, against 1 to 2 ns). A driver that met the window everywhere moved the code at tt and +0.5 VR by 1 LSB, so it was not kept, and the case stands in `signoff/pending`. At ff, 1.08 V, 105 C and −0.75 VR ota1's input common mode drifts to 45.5 mV below vcmi by period 72, against the 50 mV that convert allows, which `signoff/pending` also lists.
 
-convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. It prints each OTA's input and output common mode at the ends of slots 0, 1 and 3 of period 0, which span integrator1's reset release and first transfer, and its input common mode at phi2 of periods 0, 1 and 72 of both halves, and refuses a run whose input common mode strays more than 50 mV from vcmi. In the run on commit e1c2f8a the worst was 42 mV for ota2 at the fast corner (`doc/failures/ota_input_common_mode_hot.rst`). One convert run took about 36 minutes of wall time with eight runs side by side in that run. A driver without its unused late inverter on the ten lines that use only e and eb saved about 9% of a conversion's CPU time, but the conversion at slow and -0.75 VR then stopped with "timestep too small", so it was taken out again (Early-only drivers stop the slow conversion).
+convert also runs the real-number model at the same input, with its parameters taken from block simulations at the same corner, and prints the difference as model_lsb. It prints each OTA's input and output common mode at the ends of slots 0, 1 and 3 of period 0, which span integrator1's reset release and first transfer, and its input common mode at phi2 of periods 0, 1 and 72 of both halves, and refuses a run whose input common mode strays more than 50 mV from vcmi. In the run on commit 92e2247 the worst was 41 mV for ota2 at the fast corner and 34 mV for ota1 at fl (`doc/failures/ota_input_common_mode_hot.rst`). One convert run took 37 to 45 minutes of wall time with eight runs side by side in that run, its model runs included. A driver without its unused late inverter on the ten lines that use only e and eb saved about 9% of a conversion's CPU time, but the conversion at slow and -0.75 VR then stopped with "timestep too small", so it was taken out again (Early-only drivers stop the slow conversion).
 
 ## Ports
 
@@ -105,7 +105,7 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The run on commit e1c2f8a ended in SIGNOFF PASS for integrator1 and SIGNOFF OPEN for snipe_tally, whose failing rows (vcmo at ss, 105 C and vcmi at ss at both temperature ends) stand in `signoff/pending`. The other items that `signoff/pending` lists (the late fall at two crossed corners, the record of the crossed corners, and the vcmi dip at integrator1's reset release) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes, and this aim is not met. The whole `.ci/run` on commit e1c2f8a took 93 minutes on eight cores, most of it in the sixteen convert runs of 35 to 40 minutes each, which ran in two to three waves, and for part of it other simulations shared the machine. The levers that were tried are recorded in doc/simulation_cost.rst (Cost of a transistor conversion) and in the notes on the longer maximum step and the early-only drivers.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The whole `.ci/run` on a clean clone of commit 92e2247 with an empty HOME ended in SIGNOFF PASS for both configurations and exit 0. The items that `signoff/pending` lists (the late fall at two crossed corners, ota1's input common mode at ff, 1.08 V, 105 C, and the CI time) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes, and this aim is not met. The run on 92e2247 took 131 minutes on eight cores, 106 minutes on the landing before it. Nearly all of it is the sixteen convert runs of 37 to 45 minutes each, eight side by side, and in the last 50 minutes of the run on 92e2247 the nine conversions of `make crossings` shared the machine. The levers that were tried are recorded in doc/simulation_cost.rst (Cost of a transistor conversion) and in the notes on the longer maximum step and the early-only drivers.
 
 Draw integrator1 and render its picture:
 

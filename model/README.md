@@ -26,24 +26,23 @@ extract.py runs those block simulations through the corner's header and netlist,
 
 ## Parameters at the corners
 
-Each figure below comes from one run of `signoff sim signoff/snipe_tally.toml model --corner CORNER` on commit 46af563 (the two crossed columns with `--at temp=105` at slow and `--at vdd=1.08` at fast), with integrator1 extracted from its layout (capacitance only) and integrator2, the bias, the comparator and the clock driver from their schematics. The drawn ratio is 0.5 for both integrators.
+Each figure at tt, slow and fast below comes from the model bench in the whole `.ci/run` on commit 92e2247, and the two crossed columns from `signoff sim signoff/snipe_tally.toml model` with `--at temp=105 --at vdd=1.08` at slow and at fast on the same circuit (commit c714b8d). integrator1 is extracted from its layout (capacitance only), and integrator2, the bias, the comparator and the clock driver come from their schematics. The drawn ratio is 0.5 for both integrators.
 
 | Figure | Drawn | tt | slow | fast | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C |
 |---|---|---|---|---|---|---|
-| alpha1, extracted integrator1 | 0.5 | 0.50091 | 0.50151 | 0.50088 | 0.50077 | 0.50093 |
-| alpha2, integrator2 schematic | 0.5 | 0.49772 | 0.49797 | 0.49763 | 0.49717 | 0.49713 |
-| ota1 gain | | 77.39 dB | 78.62 dB | 74.81 dB | 73.50 dB | 73.53 dB |
-| ota2 gain | | 49.41 dB | 49.57 dB | 48.43 dB | 47.32 dB | 47.72 dB |
-| ota1 loop unity gain | | 18.10 MHz | 15.79 MHz | 20.67 MHz | 15.74 MHz | 20.01 MHz |
-| ota2 loop unity gain | | 29.06 MHz | 25.61 MHz | 33.14 MHz | 25.78 MHz | 32.24 MHz |
+| alpha1, extracted integrator1 | 0.5 | 0.50091 | 0.50146 | 0.50088 | 0.50077 | 0.50093 |
+| alpha2, integrator2 schematic | 0.5 | 0.49778 | 0.49774 | 0.49782 | 0.49728 | 0.49681 |
+| ota1 gain | | 77.49 dB | 78.62 dB | 75.23 dB | 73.39 dB | 73.72 dB |
+| ota2 gain | | 49.67 dB | 49.03 dB | 49.15 dB | 47.28 dB | 47.02 dB |
+| ota1 loop unity gain | | 18.10 MHz | 15.86 MHz | 20.67 MHz | 15.78 MHz | 19.99 MHz |
+| ota2 loop unity gain | | 29.08 MHz | 25.49 MHz | 33.19 MHz | 25.80 MHz | 31.92 MHz |
 | Transfer window | | 121.56 ns | 120.09 ns | 122.33 ns | 120.63 ns | 122.85 ns |
-| ota1 offset, three sigma of seeds 1 to 8 | | 5.57 mV | 5.54 mV | 5.46 mV | 5.57 mV | 5.52 mV |
-| INL, offset at three sigma | | 0.499 LSB | 0.452 LSB | 0.461 LSB | 0.547 LSB | 0.521 LSB |
-| INL, no offset | | 0.484 LSB | 0.474 LSB | 0.489 LSB | 0.502 LSB | 0.500 LSB |
-| Codes at −0.75, 0 and +0.5 VR | | −1536, 0, 1024 | −1536, 0, 1024 | −1536, 0, 1024 | −1536, 0, 1024 | −1536, 0, 1024 |
-| Bench run time | | 8.7 min | 11.0 min | 10.8 min | 9.0 min | 8.8 min |
+| ota1 offset, three sigma of seeds 1 to 8 | | 4.47 mV | 4.48 mV | 4.31 mV | 4.36 mV | 4.33 mV |
+| INL, offset at three sigma | | 0.452 LSB | 0.453 LSB | 0.455 LSB | 0.503 LSB | 0.493 LSB |
+| INL, no offset | | 0.483 LSB | 0.477 LSB | 0.485 LSB | 0.503 LSB | 0.501 LSB |
+| Bench run time | | 7.8 min | 8.0 min | 7.8 min | | |
 
-The model's codes equal the transistor codes of the last whole sign-off run (commit e1c2f8a, where model_agreement read 0 LSB everywhere): −1536, 0 and 1024 at tt, slow and fast, −1536 at −0.75 VR at ss, 1.08 V, 105 C and 1024 at +0.5 VR at ff, 1.08 V, 105 C. No transistor conversion was run with these parameters.
+In that run every transistor conversion also ran the model at its own input and corner, and model_lsb read 0 in all sixteen: −1536, 0 and 1024 at tt, slow and fast, 0 in the five mismatch samples, −1536 at −0.75 VR at ss, 1.08 V, 105 C and 1024 at +0.5 VR at ff, 1.08 V, 105 C. The record of the crossed corners (`make crossings`, commit c714b8d) adds tt, ss and ff at 1.08 V and 105 C at all three inputs, with model_lsb 0 in each.
 
 ## Running the model
 
