@@ -148,7 +148,7 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
      - At the reset release the Cs1 bottom plates draw charge from the bias cell's vcmi, which dips 62 mV and recovers in about 1 us. The drift toward period 72 is not explained yet. convert prints both OTAs' input and output common modes at the ends of slots 0, 1 and 3 of period 0, which span integrator1's reset release.
      - codes_fast_low_supply, whose convert run keeps its 50 mV guard; the cause of the drift stands in ``signoff/pending``
    * - 28
-     - The model took alpha1 and alpha2 from the cap_cmim sizes in the netlist and its settling from a fixed 117 ns window, so a transfer that loses charge on transistors, or a bias that moves the summing nodes, left every model figure unchanged. With R1 of the bias at 90 um instead of 45 um, vcmi rises from 0.436 to 0.557 V at the slow corner, ota1_loop still passes, and integrator1's reference transfer falls to alpha1 = 0.29 (``signoff sim`` of int1_step on a patched copy).
+     - The model took alpha1 and alpha2 from the cap_cmim sizes in the netlist and its settling from a fixed 117 ns window, so a transfer that loses charge on transistors, or a bias that moves the summing nodes, left every model figure unchanged. On the junction-referenced bias, with R3 at 180.8 um instead of 90.4 um, vcmi rises from 0.393 to 0.581 V at the slow corner, integrator1's reference transfer falls to alpha1 = 0.233, and model_inl reads 6.16 LSB (``signoff sim`` of int1_step, wake_pd and the model bench at slow on a patched copy). The faults check of the run on 92e2247 caught it.
      - a model figure that cannot see a fault of the circuit
      - alpha1 and alpha2 come from reference-transfer transients of each integrator on the bias cell (int1_step on the extracted integrator1, int2_step), solved with the model's gain and settling terms, and the transfer window comes from the clock_dead deck at the same corner.
      - the model bench at every corner, which prints alpha1 and alpha2; the planted fault vcmi_resistor_length, which must fail model_inl
