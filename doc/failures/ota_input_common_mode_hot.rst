@@ -78,3 +78,29 @@ ff, 1.32 V, 105 C      -0.0        -3.6        +39.0        +41.4        +38.6  
 =====================  ==========  ==========  ===========  ===========  ===========  ===========
 
 The same two conversions with integrator2 as it was before both fixes gave -46.8 and -44.0 mV at half 1 p0, and the conversion at ff, 1.32 V with only the first fix (the smaller summing-side switches) gave -54.3 mV, beyond convert's 50 mV guard. With the pump gone the island now settles above vcmi, by 20 mV at 1.08 V and 39 mV at 1.32 V, from the gate leakage measured in ota2_loop, so the margin to the guard at ff, 1.32 V, 105 C is 9 mV.
+
+Larger vcmi reservoir
+---------------------
+
+With the junction-referenced bias, ota1's input common mode at ff, 1.08 V, 105 C drifts from about 27 mV below vcmi at period 0 to 45.5 mV below at period 72 at -0.75 VR (``make crossings`` on commit c714b8d), inside convert's 50 mV guard. A larger reservoir on vcmi was tried as the mend of the dip at integrator1's reset release. Ci was enlarged from 36 by 36 um (about 2 pF) to 72 by 72 um (about 7.8 pF), and convert's deck at ff, 1.08 V, 105 C and +0.5 VR was run to 14 us on the circuit of commit 562c96a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ci
+     - vcmi dip at the reset release
+     - ota1 input cm at phi2, period 0
+     - Period 1
+     - Period 2
+   * - 2 pF
+     - 45.7 mV
+     - -23.0 mV
+     - -24.2 mV
+     - -40.8 mV
+   * - 7.8 pF
+     - 17.5 mV
+     - -16.8 mV
+     - -19.8 mV
+     - -31.6 mV
+
+The larger reservoir cut the dip by 60% but the offset of ota1's input common mode only by 4 to 9 mV, so most of that offset does not come from the dip. It also made the bias too slow: wake_from_power_down read 12.2 us at the slow corner against its limit of 10 us (``signoff sim`` of wake_pd on a patched copy). It was not kept. The cause of the offset and of its drift is still open, and a buffer on vcmi, which would stiffen it without slowing the wake-up, has not been tried.
