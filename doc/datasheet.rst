@@ -418,4 +418,4 @@ Known limitations
 The following items stand open in ``signoff/pending``:
 
 - The late fall of the phase lines misses its 1 to 2 ns window at two crossed corners (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C). No code has been seen to move from it.
-- At ff, 1.08 V and 105 C the bias's vcmi dips about 46 mV when integrator1's reset opens, and ota1's input common mode sits 21 to 34 mV below vcmi over period 0 (partial transient of convert's deck to 14 us on commit 22d0756). The code at +0.5 VR there is exact.
+- At ff, 1.08 V and 105 C the bias's vcmi dips about 46 mV when integrator1's reset opens, and ota1's input common mode sits about 27 mV below vcmi at period 0 and 45.5 mV below at period 72 at −0.75 VR, against the 50 mV that convert allows (``make crossings`` on commit c714b8d). The codes at all three inputs there are exact.
