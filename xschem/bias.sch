@@ -495,7 +495,7 @@ b=15
 m=1}
 C {lab_pin.sym} 0 630 0 1 {name=l261 sig_type=std_logic lab=vjunction}
 C {lab_pin.sym} 0 690 0 1 {name=l262 sig_type=std_logic lab=vcmi}
-T {750 k, sets vcmi with R3: 0.35 of the junction voltage plus 0.5 uA of PTAT current in 272 k} -60 710 0 0 0.2 0.2 {}
+T {750 k, sets vcmi with R3: 0.36 of the junction voltage plus 0.5 uA of PTAT current in 271 k} -60 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 660 0 0 {name=R3
 w=0.5u
 l=90.4u
@@ -517,7 +517,7 @@ b=15
 m=1}
 C {lab_pin.sym} 0 850 0 1 {name=l265 sig_type=std_logic lab=vjunction}
 C {lab_pin.sym} 0 910 0 1 {name=l266 sig_type=std_logic lab=vcmo}
-T {752 k, sets vcmo with R4: 0.49 of the junction voltage plus 0.5 uA of PTAT current in 376 k} -60 930 0 0 0.2 0.2 {}
+T {752 k, sets vcmo with R4: 0.49 of the junction voltage plus 0.5 uA of PTAT current in 367 k} -60 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 880 0 0 {name=R4
 w=0.5u
 l=88.2u
