@@ -277,7 +277,7 @@ The limit is 1 LSB of INL. A floor of about 0.45 LSB comes from mapping the 5,40
 Inputs beyond the range
 -----------------------
 
-Beyond ±VR the first loop can no longer follow the input, and a bit stream sticks. The code saturates and keeps its sign. The bench overrange runs one transistor conversion at tt with integrator1 extracted (``signoff sim signoff/snipe_tally.toml overrange`` on commit 05eecd5, whose analog circuit is the present one; its sequencer still scaled in one clock, which gives the same code). The raw counts were ±5,687 against the ±5,695 of full scale.
+Beyond ±VR the first loop can no longer follow the input, and a bit stream sticks. The code saturates and keeps its sign. The bench overrange runs one transistor conversion at tt with integrator1 extracted (``signoff sim signoff/snipe_tally.toml overrange`` on commit 05eecd5, whose sequencer still scaled in one clock, which gives the same code). That circuit had the bias with MOS-diode levels. The run was not repeated on the junction-referenced bias, so these codes are of the earlier circuit. The raw counts were ±5,687 against the ±5,695 of full scale.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +377,7 @@ Area
      - 1,023 cells on a core of 144.96 by 143.64 um (20,822 um²)
      - routed
    * - bias
-     - 38,076 um²
+     - 39,772 um²
      - estimate
    * - integrator2 with ota2
      - 4,907 um²
@@ -389,7 +389,7 @@ Area
      - 19,919 um²
      - estimate
 
-``make area`` gives the estimates. It sums a footprint for every device of each schematic and scales the sum by the drawn integrator1's ratio of cell area to device footprint (3.77 on the present netlists). The analog blocks then take about 77,700 um² and the sequencer's core 20,822 um², about 98,500 um² in all. Much of the bias's estimate is the 57 rppd segments of its two level dividers (see Common-mode levels). The estimate leaves out the wiring between the blocks and the supply rings, and the bias and the drivers are dominated by long resistors, large reservoir capacitors and long-channel devices, whose footprint scales less well than the array and the OTA of integrator1.
+``make area`` gives the estimates. It sums a footprint for every device of each schematic and scales the sum by the drawn integrator1's ratio of cell area to device footprint (3.77 on the present netlists). On the netlists of commit 92e2247 the analog blocks then take about 79,400 um² and the sequencer's core 20,822 um², about 100,200 um² in all. Much of the bias's estimate is the 57 rppd segments of its two level dividers (see Common-mode levels). The estimate leaves out the wiring between the blocks and the supply rings, and the bias and the drivers are dominated by long resistors, large reservoir capacitors and long-channel devices, whose footprint scales less well than the array and the OTA of integrator1.
 
 Plots
 -----
@@ -417,5 +417,6 @@ Known limitations
 
 The following items stand open in ``signoff/pending``:
 
+- The codes beyond ±VR and the plots were made on earlier circuits (commits 05eecd5 and 22d0756) and have not been made again on the present one.
 - The late fall of the phase lines misses its 1 to 2 ns window at two crossed corners (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C). No code has been seen to move from it.
 - At ff, 1.08 V and 105 C the bias's vcmi dips about 46 mV when integrator1's reset opens, and ota1's input common mode sits about 27 mV below vcmi at period 0 and 45.5 mV below at period 72 at −0.75 VR, against the 50 mV that convert allows (``make crossings`` on commit c714b8d). The codes at all three inputs there are exact.

@@ -106,7 +106,7 @@ Mp5 (8/6 um, four times Mp3) feeds Mj with about 2 uA of the core current. Each 
      - 0.49
      - 367 k
 
-The core current is I·Rs = n·VT·ln 8 in weak inversion, so the second term is PTAT and, as a ratio of rppd resistors, holds over process and resistor corner. The first term falls with temperature, so the two cancel near the fraction of the junction's extrapolated zero-temperature voltage that the divider takes. Mj's forward voltage is curved in the kit's model (-1.0 mV/K from -40 to -5 C and -2.2 mV/K from 65 to 105 C at a constant 1 uA), which leaves a bow of about 10 mV, highest near 27 C. Mp5's 2 uA keeps Mj conducting at -40 C, where both dividers draw most from it. The first cut, with 1 uA copies into dividers of half these values, held the levels as well, but it drew 28.2 uA at the fast corner against the bias budget of 25 uA. The price is area: the four dividers hold 57 rppd segments of about 91 um, and ``make area`` estimates the bias at 38,076 um² against 19,758 um² before, from the device footprints scaled by the drawn integrator1's ratio.
+The core current is I·Rs = n·VT·ln 8 in weak inversion, so the second term is PTAT and, as a ratio of rppd resistors, holds over process and resistor corner. The first term falls with temperature, so the two cancel near the fraction of the junction's extrapolated zero-temperature voltage that the divider takes. Mj's forward voltage is curved in the kit's model (-1.0 mV/K from -40 to -5 C and -2.2 mV/K from 65 to 105 C at a constant 1 uA), which leaves a bow of about 10 mV, highest near 27 C. Mp5's 2 uA keeps Mj conducting at -40 C, where both dividers draw most from it. The first cut, with 1 uA copies into dividers of half these values, held the levels as well, but it drew 28.2 uA at the fast corner against the bias budget of 25 uA. The price is area: the four dividers hold 57 rppd segments of about 91 um, and ``make area`` estimates the bias at 39,772 um² with Cj (below) against 19,758 um² before, from the device footprints scaled by the drawn integrator1's ratio.
 
 DC operating points of the schematic, with the kit's corner models, at 1.08 and 1.32 V and at -40, 27 and 105 C. The crossed rows put the passives of one corner under the transistors of the other.
 
