@@ -42,11 +42,11 @@ $(COSIM): rtl/sequencer.sv rtl/scaler.sv rtl/sequencer_cosim.v
 	@test -f $@ || { echo "vlnggen built no $@; see build/cosim/vlnggen.log"; exit 1; }
 
 # Tests of the project's own code
-test: cosim
+test: cosim netlist extract
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # One conversion at the typical corner
-convert: all
+convert: all layout
 	signoff sim signoff/snipe_tally.toml convert --corner tt --at vin_vr=0.5 --samples 0
 
 # Shortest bench of every block at the crossed corners, outside CI

@@ -291,8 +291,7 @@ def model_code(folder, vin_vr):
     """The real-number model's code at the same input, with its parameters from block simulations at the same corner.
 
     The transistor run has no mismatch, so the model runs without the offset draw that the model bench adds."""
-    parameters, _ = extract.extract(folder / "model_blocks")
-    parameters = dict(parameters, OFFSET1=0.0)
+    parameters, _ = extract.extract(folder / "model_blocks", draw=False)
     code = converter.code(parameters, vin_vr, folder / "model", simulator="icarus")
     print(f"convert: model code {code}")
     return code

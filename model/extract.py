@@ -256,8 +256,32 @@ def loop(folder, header, netlist, body, name):
     return gain_db, unity_mhz
 
 
-def extract(folder, seeds=SEEDS):
-    """Model parameters at the corner that signoff gives, with a record of where each came from."""
+def draw_offsets(folder, header, netlist, netlist_text, seeds):
+    """ota1's input offset in each fixed-seed mismatch sample."""
+    circuit = inner_names(deck_body(OTA1_LOOP, until_control=True), netlist_text) + offset_control()
+    header_text = header.read_text()
+    offsets = []
+    for seed in seeds:
+        sample_header = folder / f"mismatch_seed{seed}.spice"
+        sample_header.write_text(mismatch_header(header_text, seed))
+        print(f"model: ota1 offset, seed {seed}", flush=True)
+        offset, = require(simulate(folder, f"ota1_offset_seed{seed}", sample_header, netlist, circuit),
+                          ["offset_v"], f"seed {seed}")
+        print(f"model: seed {seed}: {offset * 1e3:+.3f} mV")
+        offsets.append(offset)
+    if len(offsets) < 3:
+        raise ExtractError("an offset sigma needs at least three seeds")
+    sigma = statistics.stdev(offsets)
+    if sigma == 0:
+        raise ExtractError("every seed gave the same offset, so the mismatch models were not applied")
+    return offsets
+
+
+def extract(folder, seeds=SEEDS, draw=True):
+    """Model parameters at the corner that signoff gives, with a record of where each came from.
+
+    Without the draw, the mismatch runs of ota1's input offset are skipped and OFFSET1 is 0, which
+    is what a comparison with a transistor run without mismatch needs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(environment("HEADER"))
@@ -294,22 +318,8 @@ def extract(folder, seeds=SEEDS):
               f"alpha {alphas[name]:.5f} with the gain term")
 
     # Input offset of ota1 over fixed seeds
-    circuit = inner_names(deck_body(OTA1_LOOP, until_control=True), netlist_text) + offset_control()
-    header_text = header.read_text()
-    offsets = []
-    for seed in seeds:
-        sample_header = folder / f"mismatch_seed{seed}.spice"
-        sample_header.write_text(mismatch_header(header_text, seed))
-        print(f"model: ota1 offset, seed {seed}", flush=True)
-        offset, = require(simulate(folder, f"ota1_offset_seed{seed}", sample_header, netlist, circuit),
-                          ["offset_v"], f"seed {seed}")
-        print(f"model: seed {seed}: {offset * 1e3:+.3f} mV")
-        offsets.append(offset)
-    if len(offsets) < 3:
-        raise ExtractError("an offset sigma needs at least three seeds")
-    sigma = statistics.stdev(offsets)
-    if sigma == 0:
-        raise ExtractError("every seed gave the same offset, so the mismatch models were not applied")
+    offsets = draw_offsets(folder, header, netlist, netlist_text, seeds) if draw else []
+    sigma = statistics.stdev(offsets) if draw else 0.0
 
     parameters = {
         "VR": VR,
@@ -336,7 +346,7 @@ def extract(folder, seeds=SEEDS):
         "shortfall1": shortfall1,
         "shortfall2": shortfall2,
         "offset1_sigma_mv": sigma * 1e3,
-        "offset1_mean_mv": statistics.mean(offsets) * 1e3,
+        "offset1_mean_mv": statistics.mean(offsets) * 1e3 if draw else 0.0,
         "offset1_mv": OFFSET_SIGMAS * sigma * 1e3,
         "offset_seeds": len(offsets),
     }
