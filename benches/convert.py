@@ -25,6 +25,7 @@ SCALER = Path(__file__).resolve().parent.parent / "rtl" / "scaler.sv"
 
 CLOCK = 62.5e-9
 FIRST_EDGE = 31.25e-9
+BRIDGE_DELAY = 0.2e-9
 SUPPLY_RAMP = 0.4e-6
 RELEASE = 0.5e-6
 START = RELEASE + 12e-6
@@ -107,8 +108,11 @@ vrefn refn_source 0 0.4
 rrefp refp_source refp 1k
 rrefn refn_source refn 1k
 
-* Clock, power-down and start from the logic supply
-vclock clk 0 pulse(0 {{logic_supply}} 30.75n 1n 1n 30.25n 62.5n)
+* Clock into the sequencer at the instants where its bridge would switch
+aclock [dclk] bench_clock
+.model bench_clock d_source(input_file="{folder / 'clock.txt'}")
+
+* Power-down and start from the logic supply
 vpd pd_source 0 pwl(0 0 {SUPPLY_RAMP} {{logic_supply}} {RELEASE} {{logic_supply}} {RELEASE + 1e-9} 0)
 vstart start_source 0 pwl(0 0 {START} 0 {START + 1e-9} {{logic_supply}})
 rpd pd_source pd 1k
@@ -122,11 +126,12 @@ rstart start_source start 1k
 xadc vdda 0 inp inn refp refn pd {" ".join(LINES)} a b ready snipe_tally_analog
 
 * Keep the default trapezoidal method and tolerances, which take half the time of gear at 1e-4
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .control
 set num_threads=1
 save {" ".join(saved)}
 tran 0.5n {stop:.9g} 0 2n
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt {" ".join(saved)}
@@ -135,6 +140,21 @@ quit
 .end
 """
     (folder / "convert.cir").write_text(deck)
+    write_clock(folder / "clock.txt", stop)
+
+
+def write_clock(path, stop):
+    """The bench clock as d_source edges, each where a 1 ns edge crosses mid-supply plus the bridge's delay.
+
+    The clock reaches only the sequencer, so it enters as a digital source: an analog clock would put
+    four breakpoints into every cycle and the bridge would take its edge at the first time point past
+    mid-supply, which moves with the time step."""
+    lines = ["* time clock", "0 0s"]
+    for cycle in range(math.ceil(stop / CLOCK) + 1):
+        rise = FIRST_EDGE + BRIDGE_DELAY + cycle * CLOCK
+        lines.append(f"{rise:.6e} 1s")
+        lines.append(f"{rise + CLOCK / 2:.6e} 0s")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def simulate(folder):
@@ -287,6 +307,14 @@ def evaluate(table, vin_vr, vdd, vddd):
     }
 
 
+def mismatch_sample(header_text):
+    """Whether signoff's header draws the kit's mismatch for the low-voltage MOS devices."""
+    corners = re.findall(r"^\.lib\s+\S*cornerMOSlv\.lib\s+(\w+)", header_text, re.MULTILINE | re.IGNORECASE)
+    if len(corners) != 1:
+        raise MeasureError(f"the header has {len(corners)} low-voltage MOS corner lines, not one")
+    return corners[0].lower().endswith("_mismatch")
+
+
 def model_code(folder, vin_vr):
     """The real-number model's code at the same input, with its parameters from block simulations at the same corner.
 
@@ -317,7 +345,10 @@ def main():
     try:
         folder, vin_vr, vdd, vddd, table = run_conversion("convert")
         figures = evaluate(table, vin_vr, vdd, vddd)
-        figures["model_lsb"] = abs(model_code(folder, vin_vr) - figures["code"])
+        if mismatch_sample(Path(environment("HEADER")).read_text()):
+            print("convert: a mismatch sample, so the model, which has no mismatch here, is not run")
+        else:
+            figures["model_lsb"] = abs(model_code(folder, vin_vr) - figures["code"])
     except (MeasureError, ModelError, ExtractError, OSError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1

@@ -22,6 +22,7 @@ rrefn refn_source refn 1k
 * Sequencer
 .param supply={vdd} logic_supply={vddd - logic_drop}
 .include $ROOT/benches/sequencer_hookup.inc
+abridge_clock [clk] [dclk] logic_in
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so"
 
 * Converter

@@ -1,10 +1,11 @@
 * Sequencer hookup through d_cosim
 
-* The including deck sets supply and logic_supply and gives the d_cosim model of the
-* sequencer, named sequencer, because its library path depends on the run folder.
+* The including deck sets supply and logic_supply, drives the sequencer's clock dclk and gives
+* the d_cosim model of the sequencer, named sequencer, because its library path depends on the
+* run folder.
 
-* Bridges into the sequencer
-abridge_in [clk pd start] [dclk dpd dstart] logic_in
+* Bridges into the sequencer, the clock's own bridge or source in the including deck
+abridge_in [pd start] [dpd dstart] logic_in
 abridge_bits [a b ready] [da db dready] comparator_in
 
 * Sequencer, the first node of each vector its most significant bit

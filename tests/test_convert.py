@@ -1,6 +1,7 @@
 """Conversion bench guard tests"""
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -151,6 +152,52 @@ class ScalerTimingTests(unittest.TestCase):
     def test_repeated_steps_fail(self):
         with self.assertRaises(MeasureError):
             convert.scaler_steps("  localparam int STEPS = 12;\n  localparam int STEPS = 13;\n")
+
+
+class BenchClockTests(unittest.TestCase):
+
+    def test_edges_fall_where_the_bridge_switches(self):
+        print("convert guards: writing the bench clock", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "clock.txt"
+            convert.write_clock(path, 1e-6)
+            rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("*")]
+        self.assertEqual(rows[0], ["0", "0s"])
+        self.assertAlmostEqual(float(rows[1][0]), 31.45e-9, delta=1e-13)
+        self.assertEqual(rows[1][1], "1s")
+        self.assertAlmostEqual(float(rows[2][0]), 62.7e-9, delta=1e-13)
+        self.assertEqual(rows[2][1], "0s")
+        self.assertAlmostEqual(float(rows[-2][0]) - float(rows[-4][0]), 62.5e-9, delta=1e-13)
+        self.assertGreater(float(rows[-1][0]), 1e-6)
+
+    def test_edges_reach_the_stop_of_a_conversion(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "clock.txt"
+            stop = convert.done_due() + convert.SETTLE_AFTER_DONE
+            convert.write_clock(path, stop)
+            rises = [float(line.split()[0]) for line in path.read_text().splitlines() if line.endswith(" 1s")]
+        self.assertGreater(rises[-1] + convert.CLOCK, stop)
+        self.assertEqual(len(rises), len(set(rises)))
+
+
+class MismatchSampleTests(unittest.TestCase):
+
+    LINE = ".lib /pdk/libs.tech/ngspice/models/cornerMOSlv.lib {}\n"
+
+    def test_nominal_header(self):
+        print("convert guards: telling a mismatch sample from its header", flush=True)
+        self.assertFalse(convert.mismatch_sample("* tt\n" + self.LINE.format("mos_tt") + ".temp 27\n"))
+
+    def test_mismatch_header(self):
+        self.assertTrue(convert.mismatch_sample(self.LINE.format("mos_ss_mismatch")))
+
+    def test_header_without_the_corner_fails(self):
+        with self.assertRaises(MeasureError):
+            convert.mismatch_sample("* tt\n.temp 27\n")
+
+    def test_header_with_two_corners_fails(self):
+        with self.assertRaises(MeasureError):
+            convert.mismatch_sample(self.LINE.format("mos_tt") + self.LINE.format("mos_tt_mismatch"))
 
 
 if __name__ == "__main__":
