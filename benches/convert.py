@@ -25,6 +25,7 @@ SCALER = Path(__file__).resolve().parent.parent / "rtl" / "scaler.sv"
 
 CLOCK = 62.5e-9
 FIRST_EDGE = 31.25e-9
+CAPTURE_DELAY = CLOCK / 2
 SUPPLY_RAMP = 0.4e-6
 RELEASE = 0.5e-6
 START = RELEASE + 12e-6
@@ -157,19 +158,21 @@ def bit_at(time, values, moment, threshold):
 
 
 def registered_bits(table, vdd):
-    """The bits that the sequencer registered, read from the comparator outputs just before each registering edge."""
+    """The bits that the sequencer registered, read from the comparator outputs just before each capturing edge.
+
+    The sequencer takes a and b on the falling clock edge in the middle of each strobe slot."""
     time = measure.column(table, "time")
     a_wave, b_wave = measure.column(table, "v(a)"), measure.column(table, "v(b)")
     threshold = vdd / 2
     a_bits, b_bits = [[], []], [[0], [0]]
     for half in range(2):
         for period in range(HALF_PERIODS):
-            moment = slot_start(half, period, 5) - 2e-9
+            moment = slot_start(half, period, 4) + CAPTURE_DELAY - 2e-9
             if period <= 72:
                 a_bits[half].append(bit_at(time, a_wave, moment, threshold))
             if period >= 1:
                 b_bits[half].append(bit_at(time, b_wave, moment, threshold))
-    residue = bit_at(time, b_wave, slot_start(1, HALF_PERIODS, 2) - 2e-9, threshold)
+    residue = bit_at(time, b_wave, slot_start(1, HALF_PERIODS, 1) + CAPTURE_DELAY - 2e-9, threshold)
     return a_bits, b_bits, residue
 
 

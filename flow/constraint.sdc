@@ -17,10 +17,11 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # Comparator decisions
-# The strobe rises at the start of slot 4 and a and b are registered at its end. The strobe
-# passes a phase-line driver (2 to 8 ns) and each comparator decides within 20 ns at the slow
-# corner, so a and b settle within half a period and never move sooner than 2 ns after an edge.
-set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports {a b}]
+# The strobe rises at the start of slot 4 and a and b are taken on the falling edge in its
+# middle. The strobe leaves its flip-flop within 2 ns, passes a phase-line driver (2 to 8 ns)
+# and each comparator decides within 20 ns at the slow corner, so a and b settle within 30 ns
+# of the rising edge and never move sooner than 2 ns after it.
+set_input_delay -clock clk -max 30.0 [get_ports {a b}]
 set_input_delay -clock clk -min 2.0 [get_ports {a b}]
 
 # Start request

@@ -72,17 +72,33 @@ module sequencer (
   logic [6:0] period, period_next;
   logic half, half_next;
   logic pending, pending_next;
-  logic a_held, a_next, b_held, b_next;
   logic signed [7:0] running_sum, running_sum_next;
   logic signed [14:0] triangle, triangle_next;
   logic signed [9:0] rectangle, rectangle_next;
 
-  wire signed [7:0] sum_after = running_sum + (a ? 8'sd1 : -8'sd1);
+  // Comparator decisions
+  // Take a and b once, on the falling edge in the middle of each strobe slot. The strobe leaves
+  // its driver at most 10 ns after the rising edge and the comparators decide within 20 ns of it.
+  // Counters, reference lines and the residue read only these two bits at the next rising edge,
+  // so a late decision is counted and fed back the same way.
+  logic a_bit, b_bit;
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      a_bit <= 1'b0;
+      b_bit <= 1'b0;
+    end else if (strobe) begin
+      a_bit <= a;
+      b_bit <= b;
+    end
+  end
+
+  wire signed [7:0] sum_after = running_sum + (a_bit ? 8'sd1 : -8'sd1);
 
   // Scale the raw count to the code
   // The scaler takes the count with the residue on the residue's second slot and raises done
   // when its last step ends. Starts are ignored until then.
-  wire signed [13:0] count = 14'(triangle) + 14'(rectangle) + 14'(rectangle) + (b ? -14'sd1 : 14'sd1);
+  wire signed [13:0] count = 14'(triangle) + 14'(rectangle) + 14'(rectangle) + (b_bit ? -14'sd1 : 14'sd1);
   wire publish = state == RESIDUE && slot == 3'd1;
   wire begin_conversion = state == IDLE && pending;
   logic scaling;
@@ -106,8 +122,6 @@ module sequencer (
     period_next = period;
     half_next = half;
     pending_next = pending | start_edge;
-    a_next = a_held;
-    b_next = b_held;
     running_sum_next = running_sum;
     triangle_next = triangle;
     rectangle_next = rectangle;
@@ -135,16 +149,14 @@ module sequencer (
       CONVERT: begin
         pending_next = 1'b0;
 
-        // Register a and b once, at the end of the strobe slot
+        // Count the captured decisions at the end of the strobe slot
         if (slot == 3'd4) begin
-          a_next = a;
-          b_next = b;
           if (period <= 7'(LAST_COUNTED_A)) begin
             running_sum_next = sum_after;
             triangle_next = half ? triangle - 15'(sum_after) : triangle + 15'(sum_after);
           end
           if (period >= 7'd1)
-            rectangle_next = (half ^ b) ? rectangle + 10'sd1 : rectangle - 10'sd1;
+            rectangle_next = (half ^ b_bit) ? rectangle + 10'sd1 : rectangle - 10'sd1;
         end
 
         // Advance periods and halves
@@ -179,8 +191,6 @@ module sequencer (
       period <= '0;
       half <= 1'b0;
       pending <= 1'b0;
-      a_held <= 1'b0;
-      b_held <= 1'b0;
       running_sum <= '0;
       triangle <= '0;
       rectangle <= '0;
@@ -191,8 +201,6 @@ module sequencer (
       period <= period_next;
       half <= half_next;
       pending <= pending_next;
-      a_held <= a_next;
-      b_held <= b_next;
       running_sum <= running_sum_next;
       triangle <= triangle_next;
       rectangle <= rectangle_next;
@@ -227,15 +235,15 @@ module sequencer (
       sinx <= first_active && phase1 && half_next;
       stop1 <= first_active && (phase1 || phase3);
       tr1 <= first_active && (phase2 || phase4);
-      sref1 <= first_active && phase3 && !a_next;
-      srefx1 <= first_active && phase3 && a_next;
+      sref1 <= first_active && phase3 && !a_bit;
+      srefx1 <= first_active && phase3 && a_bit;
       rst1 <= !(converting || residue) || (converting && period_next == 7'd0 && phase1);
 
       smp2 <= second_active && phase1;
       stop2 <= second_active && (phase1 || phase3);
       tr2 <= second_active && (phase2 || phase4);
-      sref2 <= second_active && phase3 && !b_next;
-      srefx2 <= second_active && phase3 && b_next;
+      sref2 <= second_active && phase3 && !b_bit;
+      srefx2 <= second_active && phase3 && b_bit;
       rst2 <= !(converting || residue) || (converting && !half_next && period_next == 7'd0);
 
       // Exchange Ci2 from slot 2 of the second half's first period to the end
