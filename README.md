@@ -87,7 +87,7 @@ convert also runs the real-number model at the same input, with its parameters t
 | code[12:0] | output | two's complement, one LSB is 2 VR / 4096 (195 uV), valid while done is high |
 | done | output | rises with a new code, falls at the next start or at pd |
 
-After pd falls, or after the supplies ramp up with pd low, the bias raises ready and the sequencer waits 160 clocks (10 us). Give start at least 3 us after the pd release. A start given during the wait is held until the wait ends, and one given during the reset or during a conversion is ignored. A conversion takes 148 periods of 500 ns and two slots of the clock for the residue, and the code is then scaled in twelve clocks, one division step a clock. done therefore rises 1,201 clocks (75.06 us) after the clock edge that takes the start, and a start given before done rises is ignored. Expect a valid code only once the supply has been in range for 10 us.
+After pd falls, or after the supplies ramp up with pd low, the bias raises ready and the sequencer waits 160 clocks (10 us). Give start at least 3 us after the pd release. A start given during the wait is held until the wait ends, and one given during the reset is ignored. A conversion takes 148 periods of 500 ns and two slots of the clock for the residue, and the code is then scaled in twelve clocks, one division step a clock. done therefore rises 1,201 clocks (75.06 us) after the clock edge that samples the start. The sequencer acts on a start two clocks after the edge that samples it. It ignores the start if a conversion, its residue or its scaling is still running at that moment, and otherwise begins a new conversion, which clears done three clocks after the sampling edge. A start sampled up to two clocks before done rises is therefore ignored, but one sampled on the clock edge just before done rises begins a new conversion and leaves done high for only two clocks. Give each start after done has risen. Expect a valid code only once the supply has been in range for 10 us.
 
 ## Getting started
 
