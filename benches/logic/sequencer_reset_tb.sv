@@ -128,7 +128,7 @@ module sequencer_reset_tb;
   endtask
 
   realtime ready_rise, first_slot;
-  int slots, wake;
+  int slots, wake, done_high;
 
 
   initial begin
@@ -218,6 +218,26 @@ module sequencer_reset_tb;
       #1 if (done !== 1'b1 || rst1 !== 1'b1) fail($sformatf("a start at step %0d of the scaling was taken", step));
       if (starts_seen != 2 || starts_scaling != 1) fail($sformatf("the start meant for step %0d of the scaling fell outside it", step));
     end
+
+    // A start sampled on the edge before done rises begins a new conversion, so done is high for two clocks
+    begin_conversion(first_slot);
+    repeat (done_slots - 2) @(posedge clk);
+    @(negedge clk);
+    fork
+      pulse_start();
+      begin
+        @(posedge done);
+        done_high = 0;
+        do begin
+          @(posedge clk);
+          #1 done_high++;
+        end while (done === 1'b1 && done_high < 20);
+      end
+    join
+    $display("logic: a start sampled on the edge before done rises leaves done high for %0d clocks", done_high);
+    if (done_high != 2) fail($sformatf("a start sampled on the edge before done rises left done high for %0d clocks, not 2", done_high));
+    slots_to_done(first_slot, slots);
+    if (slots < 0) fail("the conversion begun on the edge before done rose never ended");
 
     $display("reset_failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
