@@ -1,133 +1,136 @@
 Cost of a transistor conversion
 ===============================
 
-A convert run simulates 87.3 us: the supply ramp and power-down, the bias wake-up and the sequencer's wait (0 to 12.5 us), and one conversion of 148 periods with its scaling. The deck runs ngspice on one thread with the trapezoidal method, a relative tolerance of 1e-3 and a maximum step of 2 ns. Sixteen of these runs take most of the time of the whole sign-off.
+A convert run simulates 88 us: the supply ramp and power-down, the bias wake-up and the sequencer's wait (0 to 12.5 us), and one conversion of 148 periods with its scaling. The deck runs ngspice on one thread with the trapezoidal method, a relative tolerance of 1e-3, a maximum step of 2 ns and the KLU solver, and clocks the sequencer from a digital source. Sixteen of these runs take most of the time of the whole sign-off.
 
 Where the time goes
 -------------------
 
-The figures below come from ngspice's own statistics (``rusage all``) for convert's deck at tt and +0.5 VR on commit ec42d54, with integrator1 extracted and the other blocks schematic. The run was stopped at 12.5 us for a first reading and then resumed to 22.5 us, which covers the first 20 periods of the conversion. Every period repeats the same phase-line edges, so a window of 20 periods gives the cost of each period. Up to eight other ngspice runs shared the eight cores during the run.
+The cost follows the number of MOSFETs that are evaluated at each Newton iteration, and the number of time points. Loading the matrix, which is mostly the evaluation of the devices, takes 87% of the analysis time. The converter with integrator1 extracted holds 541 MOSFETs: 177 in the extracted integrator1, where every drawn unit of ota1 is a device of its own (77 in its schematic), 101 in integrator2, 54 in the comparators, 38 in the bias and 171 in the 19 phase-line drivers.
+
+The figures below come from a partial deck: convert's deck at tt and +0.5 VR, integrator1 extracted, stopped at 22.5 us, which holds the first 20 periods of the conversion. ngspice's own statistics (``rusage all``) give the iterations and points, and the time points of the record give where they fall. Every period repeats the same phase-line edges.
+
+With the analog bench clock of the deck before the change (a 1 ns pulse into an adc_bridge), a period took 773 accepted points. A slot in which no phase line changes took 46, of which the 2 ns maximum step alone gives 31, and the other 15 followed the four breakpoints that the pulse puts into every clock cycle. A slot in which lines change took 120 to 133, most of them from 1 to 8 ns after the clock edge, where the drivers' inverters switch, the dead time ends and the late outputs fall.
+
+Reference for the states
+------------------------
+
+Each lever is judged by the integrators' differential outputs at the end of every slot of the 20 periods (152 slot ends) against a reference run with half the maximum step. At a relative tolerance of 1e-3 the run with half the step is no closer to the converged result, so the reference runs at 1e-4 as well: digital clock, 1 ns maximum step and a relative tolerance of 1e-4. At 1e-4 the runs at 2 ns and 1 ns agree within 2.1 uV at every slot end but one, the end of the first slot of phi4, where integrator1 is in the middle of its transfer and every run at 2 ns differs by 72 to 80 uV from the run at 1 ns.
+
+.. list-table:: Partial deck, the largest difference from the reference at a slot end
+   :header-rows: 1
+
+   * - Deck
+     - integrator1, mid-phi4 slot end excluded
+     - integrator1, mid-phi4 slot end
+     - integrator2
+   * - before the change (analog clock, 2 ns, 1e-3)
+     - 33.9 uV
+     - 157.9 uV
+     - 155.5 uV
+   * - its half-step run (analog clock, 1 ns, 1e-3)
+     - 58.2 uV
+     - 147.6 uV
+     - 241.0 uV
+   * - digital clock, 2 ns, 1e-3
+     - 10.2 uV
+     - 72.1 uV
+     - 21.0 uV
+   * - digital clock and KLU, 2 ns, 1e-3 (kept)
+     - 12.7 uV
+     - 80.0 uV
+     - 20.4 uV
+   * - digital clock, 2 ns, 1e-4
+     - 2.1 uV
+     - 73.1 uV
+     - 1.6 uV
+
+The deck before the change therefore sat 34 uV from the reference at a settled slot end after 20 periods, and drifted from it by about 1.7 uV a period. Such a drift is the same in every period and acts as an offset, which the two halves of the conversion cancel, so no code moved. The kept deck holds integrator1 within 12.7 uV at every settled slot end, and integrator2 within 20.4 uV, which is 0.4 uV over the 20 uV that the levers were to keep. Against its own half-step run at a tolerance of 1e-3 the deck before the change differed by up to 42 uV in integrator1 and 87 uV in integrator2, so it did not meet the 20 uV either.
+
+Levers
+------
+
+Each lever was run on the partial deck at tt and +0.5 VR (commit 75219fd's circuit, integrator1 extracted), one thread each, with three to ten other runs sharing the eight cores. CPU times are from runs that shared the machine and are given only where two runs ran side by side; the counts do not depend on the load.
 
 .. list-table::
    :header-rows: 1
 
-   * - Window
-     - Wall time
-     - Accepted points
-     - Rejected points
+   * - Lever
      - Newton iterations
-   * - 0 to 12.5 us, wake-up
-     - 195 s
-     - 12,874
-     - 1,680
-     - 39,801
-   * - 12.5 to 22.5 us, conversion
-     - 362 s
-     - 15,383
-     - 3,857
-     - 62,207
+     - Accepted and rejected points
+     - Kept
+   * - none (analog clock, 2 ns, 1e-3)
+     - 101,912
+     - 28,220 and 5,482
+     -
+   * - KLU
+     - 101,912
+     - 28,220 and 5,482
+     - yes
+   * - digital bench clock
+     - 87,690
+     - 23,165 and 5,474
+     - yes
+   * - digital clock and KLU
+     - 87,618
+     - 23,171 and 5,451
+     - yes
+   * - digital clock, 4 ns maximum step
+     - 78,156
+     - 18,257 and 5,454
+     - no
+   * - digital clock, KLU, truncation tolerance trtol of 10
+     - 23,345
+     - 11,323 and 31
+     - no
+   * - half the step (analog clock, 1 ns)
+     - 122,510
+     - 38,175 and 5,481
+     - reference only
+   * - relative tolerance 1e-4 (digital clock, 2 ns)
+     - 154,495
+     - 38,261 and 11,926
+     - reference only
 
-In the conversion window a simulated microsecond costs 36 s, against 16 s in the wake-up. Each period of 500 ns takes 769 accepted and 193 rejected points, where the 2 ns maximum step alone would give 250, so about two thirds of the points are forced by the edges of the 19 phase lines and by the steps that the edges reject. Each point takes 3.2 Newton iterations and 19 ms. Of the whole analysis time, 84% is spent loading the matrix (evaluating the devices), 9% factoring it and 2% solving it.
+Digital bench clock. The clock reaches only the sequencer, which runs inside d_cosim, so convert gives it as a d_source whose edges fall where the adc_bridge of a 1 ns analog edge switches (mid-rise plus the bridge's 0.2 ns). The analog pulse put four breakpoints into each cycle, 32 a period, and each breakpoint shortened the steps that followed it. Its bridge also took the edge at the first time point past mid-supply, so the phase lines moved with the time step: they crossed 1.663 ns after the clock's mid-rise at a 2 ns maximum step and 1.713 ns at 0.5 ns. With the digital clock they cross at 1.463 ns at every step. A quiet slot now takes the 31 points of the maximum step, a period 662, and the iterations fall by 14%. Every line into the analog blocks keeps its 0.5 ns edge from the dac_bridge and its 1 kOhm source.
 
-The cost therefore follows the number of MOSFETs that are evaluated at every iteration. The analog top held 422 MOSFETs, 171 of them in the 19 phase-line drivers of nine MOSFETs each.
+KLU. The same deck with and without ``.options klu``, side by side, took the same time points and iterations, and 313 s against 338 s of CPU (7.5% less). Factoring fell from 47 s to 26 s and solving from 14 s to 8 s.
 
-Phase-line drivers
-------------------
+Maximum step of 4 ns. It removed another 11% of the iterations, but integrator1's output in the middle of phi4 differed by 385 uV from the reference and integrator2's by up to 26 uV, so the step stays at 2 ns (see also Longer maximum step moves the integrator states).
 
-Ten of the 19 phase lines use only the early outputs e and eb of their driver: pd, stop1, rst1, stop2, rst2, keep, swap, cms, cmt and strobe. Their late outputs l and lb drove only a wire load. These lines were given clock_driver_early, which is clock_driver without the inverter from lb to l. The inverter from delayed to lb stays, because its gates load the delay node and its drain couples back to it, and both set the dead time. Cl, a cap_cmim of 3.95 by 3.95 um (24 fF), stands in for the load that lb carried in the full driver (15 fF of wire and the gates of the removed inverter). The driver of a line that uses l or lb keeps all nine MOSFETs, because its early chain is what empties the delay node when in falls.
+Truncation tolerance. With trtol at 10 the run took a quarter of the points, but its integrator outputs were 0.2 to 0.3 V off the reference from the first period on, so it was not kept.
 
-With it the analog top held 402 MOSFETs, 151 of them in the drivers. The dead-time design (Rd, Cd and Mby) is unchanged.
+Model runs inside convert. convert compares its code with the real-number model's, whose parameters come from block simulations at the same corner. It ran the model's whole extraction, eight mismatch runs of ota1's offset included, and then set the offset to zero. The offset runs are now skipped, which leaves ota1_loop, ota2_loop, clock_dead, int1_step and int2_step (149 s of CPU on a loaded machine). In a mismatch sample the model, which has no mismatch there, is not run, because only the samples' code rows are judged.
 
-A variant without both late inverters (five MOSFETs) was simulated first, with Cd enlarged to make up for the lost gate load. The gate load of the lb inverter is far larger while delayed is low than while it is high, so no size of Cd matched both edges: at tt, when the rise of e matched, its fall came 14 ps late, and with Cd unchanged the rise came 445 ps early.
+Phase-line drivers. Ten lines that use only e and eb had a driver without the late inverter for a while, which cut about 9% of a conversion's CPU time, until the conversion at slow and -0.75 VR stopped with "timestep too small" (Early-only drivers stop the slow conversion). Of the lines that change only between halves, pd, rst2 and keep could lose their dead-time cell, since no switch they drive must wait for another line. That removes 15 of the 541 MOSFETs, under 3% of the cost, so it was not done. rst1 must wait for tr1's late fall at the start of the second half, and swap for keep at the exchange of Ci2. stop1 and stop2 change every period.
 
-Edges of the early outputs. clock_early runs both drivers from one input, with 60 fF on e and eb as in clock_dead and with the full driver's unused l and lb on 15 fF, which is how they were loaded in the analog top. It prints each edge of the early-only driver less the same edge of the full driver (third period, 50% points, schematic).
+Whole conversion
+----------------
+
+``signoff sim`` of convert at tt and +0.5 VR (``--at temp=27 --at vdd=1.2 --at vddd=1.2 --samples 0``), integrator1 extracted, on the circuit of commit 75219fd before and after the change. Both runs shared the machine with five to nine others.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - e rise
-     - e fall
-     - eb rise
-     - eb fall
-     - Dead time, early-only driver
-   * - tt
-     - 0 ps
-     - 0 ps
-     - 0 ps
-     - 0 ps
-     - 4.73 ns
-   * - slow
-     - −6 ps
-     - −1 ps
-     - 0 ps
-     - −10 ps
-     - 6.77 ns
-   * - fast
-     - +3 ps
-     - 0 ps
-     - 0 ps
-     - +4 ps
-     - 3.65 ns
+   * - Deck
+     - Accepted points
+     - Transient wall time
+     - Model runs
+     - Code, model_lsb
+   * - before (commit 75219fd)
+     - 129,400
+     - 32.2 min
+     - 7.7 min
+     - 1024, 0
+   * - digital clock and KLU, no offset draw
+     - 109,924
+     - 27.3 min
+     - 2.0 min
+     - 1024, 0
 
-Note that the full driver's own dead time depends on how its late outputs are loaded, because lb couples back to the delay node. With 60 fF on l and lb, as in clock_dead, its e rises 51 ps earlier at tt than with 15 fF, so the two drivers are compared with the loads of the analog top.
-
-Maximum step
-------------
-
-A maximum step of 10 ns saved about 14% of the conversion window, but moved integrator1's output at a slot end by up to 217 uV, so the step stays at 2 ns (see Longer maximum step moves the integrator states).
-
-Sparse solver
--------------
-
-ngspice here is built with KLU. The same partial deck (tt, +0.5 VR, stopped at 22.5 us, integrator1 extracted) was run twice side by side, once with ``.options klu``, on the circuit of commit e9f1149 while other runs loaded the machine. Both took 28,257 accepted and 5,537 rejected time points and 102,205 iterations, so the solver did not change the trajectory. The analysis took 357 s with KLU against 378 s with the default solver, 5% less, which matches the share of factoring and solving in the table above. It was not taken into convert, because 5% of each conversion does not bring the sign-off near its aim and every conversion would have to be run again to show the codes unchanged.
+The registered streams are the same in both runs but for two b decisions of the second half, at periods 57 and 58, which trade places, so the sums, the residue and the code are the same. Up to period 56 of the second half, integrator1's differential output at a settled slot end differs by at most 108.6 uV between the runs, which is the drift of the deck before the change from the reference, accumulated over 74 periods.
 
 Wall time of the sign-off
 -------------------------
 
-In the whole ``.ci/run`` on commit 0d9097f the configuration snipe_tally ran 16 conversions. signoff started its jobs in the order of the rows, eight at a time, as the start times of the run folders show. The first eight conversions ran from minute 0 to between 45 and 49, six more with the short benches beside them from minute 46 to 89, and the two conversions at the crossings, whose rows come last, from minute 71 to 105. Each conversion took 27 to 42 min of simulation and 5 to 7 min for the model's block runs. The benches other than convert took about 45 min of one core in all, the model bench 6 to 8 min a corner and the flow 3 min. Sixteen conversions of 35 to 45 min on eight cores need about 90 min however they are ordered, so the 30-minute aim cannot be met while the rows ask for them and a conversion costs what it does. The whole run on commit 92e2247, with the junction-referenced bias, took 131 min. Its first eight conversions took 37 min each, the next six 38 min, and the two at the crossings, started 64 min after the first ones, 44 min, while the nine conversions of ``make crossings`` shared the machine for the last 50 min. The faults check added 18.5 min at the end. The item stays open in the pending list with the wall time of the last whole runs.
-
-Result
-------
-
-The partial run of the new circuit, the same deck with the same window as above, took 165 s to 12.5 us and 298 s from there to 22.5 us, with 14,902 accepted and 3,633 rejected points and 59,651 iterations in the conversion window, or 30 s a simulated microsecond against 36 s before. Its CPU time fell from 510 s to 463 s (9%). The machine carried a load of about 4 during this run and of 6 to 9 during the run before, so its wall time (463 s against 557 s) flatters the change.
-
-Whole conversions at tt with the early-only drivers (circuit of commit f3fd9c5, integrator1 extracted, ``signoff sim`` of convert with ``--samples 0`` at each input) gave these codes. The run before the change is the same bench on commit ec42d54.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Input
-     - Code
-     - Wall time
-     - Accepted points
-     - Machine load
-   * - +0.5 VR, before the change
-     - 1024
-     - 40.1 min
-     - 128,392
-     - 6 to 9
-   * - −0.75 VR
-     - −1536
-     - 35.0 min
-     - 124,300
-     - 3 to 9
-   * - 0
-     - 0
-     - 34.9 min
-     - 123,932
-     - 3 to 6
-   * - +0.5 VR
-     - 1024
-     - 35.3 min
-     - 124,043
-     - 3 to 6
-
-Against the run before the change at +0.5 VR, integrator1's differential output at the 1,184 slot ends differs by 5.4 uV at the median and by 19.2 uV at most (half 0, period 67, slot 6), which is 0.1 LSB. Over the first 20 periods the largest difference is 6.3 uV. integrator2's output differs by up to 265 uV, at period 1 of the second half, just after the Ci2 exchange. The edges of the early outputs moved by at most 10 ps, which suggests that most of this difference comes from the different sequence of time points, as with the longer maximum step. At +0.5 VR the sums of a and b, the residue and the code are those of the run before the change. Whether 19 uV is close enough has not been settled, and a conversion at the other two inputs before the change was not run.
-
-The removed inverters also leaked in power-down. pd_current at the fast corner gave 0.64 uA on commit f3fd9c5 (``signoff sim``, integrator1 extracted), against 0.71 uA in the last whole sign-off run.
-
-Withdrawn
----------
-
-In the whole ``.ci/run`` on commit 660f8e2 the conversion at the slow corner and -0.75 VR stopped with "timestep too small" with the early-only drivers, so they were taken out again (Early-only drivers stop the slow conversion). Every phase line has the full clock_driver, the analog top again holds 422 MOSFETs, and a conversion costs what the first table above gives.
+In the whole ``.ci/run`` on commit 75219fd the sign-off took 122 minutes. signoff starts its jobs in the order of the rows, eight at a time, so the sixteen conversions run in two waves, with the short benches beside the second, the two conversions at the crossings last, and the faults check of about 18 minutes after them. ``.ci/run`` now runs the tests and the integrator1 sign-off beside the converter's sign-off, whose wall time they no longer add to.
