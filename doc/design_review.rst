@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of snipe-tally was reviewed before any circuit existed, again after the ready change, once more before the layout, the model's parameter sources and the serial scaler were built (rows 20 to 22), and last after integrator1 was drawn, when whole conversions were run at points of the supply and temperature ranges that the three corners leave out (rows 23 to 27). Rows 28 to 30 are cases met while the model's parameter sources, the serial scaler and the datasheet were built, each measured in the run that it names. Each finding of the first three reviews is a failing case worked by hand or with a behavioural calculation on the conversion equations, and each of the last is a failing case measured in those conversions or in the extracted netlist. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan of snipe-tally was reviewed before any circuit existed, again after the ready change, once more before the layout, the model's parameter sources and the serial scaler were built (rows 20 to 22), and last after integrator1 was drawn, when whole conversions were run at points of the supply and temperature ranges that the three corners leave out (rows 23 to 27). Rows 28 to 30 are cases met while the model's parameter sources, the serial scaler and the datasheet were built, each measured in the run that it names. Rows 31 to 35 come from a review of the completed specification, which ran the whole ``.ci/run``, held-out conversions at 1.08 V and 105 C, the sequencer and its scaler against testbenches of their own, and short benches of the analog blocks at the crossings. Each finding of the first three reviews is a failing case worked by hand or with a behavioural calculation on the conversion equations, and each of the last is a failing case measured in those conversions or in the extracted netlist. The last column names the test or run of this project that covers it today. Where that test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,18 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
      - a datasheet entry with no run behind it
      - The bench overrange runs the same conversion, counts the stuck streams instead of refusing them, and still checks done and the code register against the registered bits. It is used by no row and runs outside CI.
      - ``tests/test_overrange.py``; the over-range section of the datasheet
+   * - 31
+     - The raw comparator outputs a and b each fed about 25 flip-flops (the counters, the reference lines and the scaler's sign). A decision that settles inside the setup window could count +1 while the feedback applied -1, an error of up to 146 steps of N, or raise sref1 and srefx1 together.
+     - a wrong code from a near-metastable decision
+     - a and b are each captured in one flip-flop on the falling clock edge in the middle of the strobe slot, which also takes the residue, and the counters, the reference lines and the residue term read only those bits at the next rising edge. Every phase line stayed the same on all 10,421 clock edges of eight conversions run against the sequencer before the change in Icarus.
+     - logic_bench; the flow rows (1,014 cells, 0.293 and 0.124 ns of slack, ``signoff sim`` of flow on commit 95295f7); convert reads the bits at the capturing edge
+   * - 32
+     - The model testbench accepted a code within 1 LSB, so a sequencer without the residue term, or one whose done never cleared at the next start, passed with 0 failures. A start on the clock before done rises starts a new conversion and gives done for two clocks, which the README denied.
+     - false pass of logic_bench
+     - The testbench computes N from the decisions that it drives, requires the exact code, adds twelve stream patterns and checks that done falls at each start. The README gives the start rule that the logic follows.
+     - logic_bench; the planted faults residue_missing and done_not_cleared, which fail it with 6 and 22 failures, and residue_sign with 21
+   * - 33
+     - The rows at the fast corner with ``at = {vdd = 1.08}`` kept vddd at 1.32 V, 240 mV above vdda, against the product's 50 mV rule. clock_dead's dead time at ff, 1.08 V, 105 C was then 3.35 ns, against 4.09 ns with vddd at 1.08 V.
+     - crossing rows measured at a supply the product forbids
+     - Every row at the fast corner and 1.08 V sets vddd = 1.08 too.
+     - codes_fast_low_supply, model_agreement_fast_low_supply, ota1_dc_gain_fast_low_supply and ota1_swing_gain_fast_low_supply
