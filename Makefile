@@ -6,7 +6,7 @@ export PDK = ihp-sg13g2
 
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = integrator1 integrator2 comparator bias clock_driver
+CELLS = integrator1 integrator2 comparator bias clock_driver clock_driver_lock phase_hold
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym)
 
