@@ -77,4 +77,12 @@ The mend moved a code, which is why it is not in the driver. convert on the sche
 
 Both drivers give a shorter late fall on lines that drive less than the 60 fF of the testbench. With 25 fF on every output the clock_dead deck gives 0.73, 0.94 and 0.63 ns at tt, slow and fast for the present driver and 0.95, 1.12 and 0.84 ns for the mend.
 
-The driver is unchanged, and both crossings stand as misses in the record of the crossed-corner runs.
+The mend was the first attempt on the two crossings, and the plain driver was left unchanged.
+
+The second and third attempts are the two parts of the interlocked driver clock_driver_lock, which now drives the nine lines whose late output reaches a switch (Phase-line order lost under skew). clock_dead measures that driver since commit 8a786c0.
+
+The second attempt makes l fall from the actual fall of e, with Mkp gated by e and widened to 0.75/0.5 um. A signoff sim of clock_dead on commit 8a786c0 (schematic) gave 2.24 ns at ss, 1.08 V, 105 C and 0.94 ns at ff, 1.32 V, -40 C, against 2.18 and 0.90 ns before, and 1.43, 1.98 and 1.11 ns at tt, slow and fast. The late fall is still set by the drive of one weak PMOS, so its spread between the two crossings stays at a factor of 2.4, and starting it from e adds the fall of e, which is longest at ss.
+
+The third attempt is the interlock itself. A line that follows another rises only after the late output of the line before has fallen, so the order that the window stood for no longer rests on the late fall. With 0.5 ns of skew between the input edges the margin from a late fall to the next rise is 5.52 ns at ss, 1.08 V, 105 C and 3.28 ns at ff, 1.32 V, -40 C (clock_order_margin, at least 2 ns). The late fall itself is unchanged by the interlock, so clock_late_fall still misses at both crossings.
+
+Both crossings stand as misses in the record of the crossed-corner runs after three attempts.
