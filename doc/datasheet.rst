@@ -418,5 +418,5 @@ Known limitations
 The following items stand open in ``signoff/pending``:
 
 - The codes beyond ±VR and the plots were made on earlier circuits (commits 05eecd5 and 22d0756) and have not been made again on the present one.
-- The late fall of the phase lines misses its 1 to 2 ns window at two crossed corners (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C). No code has been seen to move from it.
+- The late fall of the phase lines misses its 1 to 2 ns window at two crossed corners (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C, and 2.24 and 0.94 ns on the interlocked driver of commit 8a786c0, schematic). The order between the lines that the window stood for is held by an interlock, with at least 3.2 ns from a late fall to the next rise under 0.5 ns of input skew. No code has been seen to move from it.
 - At ff, 1.08 V and 105 C the bias's vcmi dips about 46 mV when integrator1's reset opens, and ota1's input common mode sits about 27 mV below vcmi at period 0 and 45.5 mV below at period 72 at −0.75 VR, against the 50 mV that convert allows (``make crossings`` on commit c714b8d). The codes at all three inputs there are exact.

@@ -131,3 +131,30 @@ Withdrawn
 ---------
 
 In the whole ``.ci/run`` on commit 660f8e2 the conversion at the slow corner and -0.75 VR stopped with "timestep too small" with the early-only drivers, so they were taken out again (Early-only drivers stop the slow conversion). Every phase line has the full clock_driver, the analog top again holds 422 MOSFETs, and a conversion costs what the first table above gives.
+
+Interlocked phase lines
+-----------------------
+
+The interlock of the phase lines (Phase-line order lost under skew) adds ten MOSFETs, so the analog top holds 432, 181 of them in the phase lines. It also staggers the edges, because a held line now switches a few nanoseconds after the lines around it instead of with them.
+
+The cost was read from convert's deck at tt and +0.5 VR with its stop moved to 22.5 us, which covers the wake-up and the first 20 periods of the conversion. The deck before the change comes from ``signoff sim signoff/snipe_tally.toml convert --corner tt --at vin_vr=0.5 --samples 0`` on commit 75219fd and the deck after it from the same bench on commit 8a786c0 (pinned with ``--at temp=27 --at vdd=1.2 --at vddd=1.2``), each with integrator1 extracted. Both ran beside up to eight other ngspice runs, so the times are a guide and the time points are the firmer figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Analysis time
+     - Accepted points
+     - Rejected points
+   * - 75219fd, before
+     - 326.1 s
+     - 28,220
+     - 5,482
+   * - 8a786c0, interlocked
+     - 362.0 s
+     - 29,545
+     - 6,316
+
+The interlocked deck takes 11% more time, 4.7% more accepted and 15% more rejected points, against 2.4% more MOSFETs, so most of the added cost comes from the staggered edges. Its user CPU time was 340.2 s.
+
+At the 160 slot ends of the 20 periods integrator1's differential output moves by at most 2.17 mV, and integrator2's by at most 3.10 mV. The difference in integrator1 grows by about 40 uV each period, which is a change in the charge that each period leaves on Ci1, like an offset, and the second half of a conversion cancels such a charge.
