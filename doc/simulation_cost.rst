@@ -144,17 +144,27 @@ The cost was read from convert's deck at tt and +0.5 VR with its stop moved to 2
 
    * - Deck
      - Analysis time
+     - User CPU time
      - Accepted points
      - Rejected points
-   * - 75219fd, before
+   * - 75219fd, before, first run
      - 326.1 s
+     - not read
+     - 28,220
+     - 5,482
+   * - 75219fd, before, second run
+     - 370.6 s
+     - 372.3 s
      - 28,220
      - 5,482
    * - 8a786c0, interlocked
      - 362.0 s
+     - 340.2 s
      - 29,545
      - 6,316
 
-The interlocked deck takes 11% more time, 4.7% more accepted and 15% more rejected points, against 2.4% more MOSFETs, so most of the added cost comes from the staggered edges. Its user CPU time was 340.2 s.
+The two runs of the same deck before the change differ by 14% in time and not at all in their points or states, so the load of the machine hides the change in time. The points are the firm figure. The interlocked deck takes 4.7% more accepted and 15% more rejected points, 6.4% more in all, against 2.4% more MOSFETs, so most of the added cost comes from the staggered edges. User CPU time was read with ``/usr/bin/time -v`` around ngspice.
 
 At the 160 slot ends of the 20 periods integrator1's differential output moves by at most 2.17 mV, and integrator2's by at most 3.10 mV. The difference in integrator1 grows by about 40 uV each period, which is a change in the charge that each period leaves on Ci1, like an offset, and the second half of a conversion cancels such a charge.
+
+Whole conversions on commit 8a786c0 (``signoff sim signoff/snipe_tally.toml convert --samples 0 -j 1``, integrator1 extracted) kept their codes exact. At tt and +0.5 VR (``--corner tt --at vin_vr=0.5``, pinned with ``--at temp=27 --at vdd=1.2 --at vddd=1.2``) the code was 1024 with model_lsb 0 and 79.7 uA of analog current. At the slow corner and -0.75 VR (``--corner slow --at vin_vr=-0.75``, pinned with ``--at temp=-40 --at vdd=1.08 --at vddd=1.08``) it was -1536 with model_lsb 0 and 53.1 uA, and the run did not stop.

@@ -76,3 +76,5 @@ Figures of clock_dead on commit 8a786c0 (``signoff sim signoff/snipe_tally.toml 
 The order margin now follows the dead time of the held line alone, which is at least 3.2 ns with the skew, against 1.40 ns without skew on the plain driver at ff, 1.08 V, 105 C. The dead time of clock_driver_lock is 0.3 ns shorter than that of clock_driver (4.66 ns at tt), because the gate of Mkp no longer loads the delay node.
 
 The held delay is the price. A held line closes after the line before has fallen and its own dead time has run, up to 10.3 ns after its input edge at the slow corner, so tr1 and tr2 lose about 2.3 ns of their 125 ns phase beyond the 8 ns that the plan allows for the dead time. No row judges it.
+
+Whole conversions on commit 8a786c0 kept their codes exact with model_lsb 0: 1024 at tt and +0.5 VR and -1536 at the slow corner and -0.75 VR (convert, integrator1 extracted). A deck of 20 periods at tt takes 6.4% more time points than before the change (Cost of a transistor conversion).
