@@ -27,7 +27,10 @@ CLOCK = 62.5e-9
 FIRST_EDGE = 31.25e-9
 SUPPLY_RAMP = 0.4e-6
 RELEASE = 0.5e-6
-START = RELEASE + 12e-6
+
+# Give start after the wake-up wait, plus the extra idle that a row may ask for as idle_us
+IDLE = float(os.environ.get("SIGNOFF_IDLE_US") or 0.0) * 1e-6
+START = RELEASE + 12e-6 + IDLE
 VR = 0.4
 INPUT_COMMON_MODE = 0.6
 
