@@ -882,3 +882,78 @@ C {lab_pin.sym} 2750 2140 0 0 {name=l370 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2790 2170 0 1 {name=l371 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2790 2140 0 1 {name=l372 sig_type=std_logic lab=vssa}
 T {Cross-coupled NOR pair, set by smp and cleared by sref or srefx. Small logic devices, since each gate drives only two switch gates. It holds its state through the idle period 0 and through a held phi2.} 1420 2192 0 0 0.18 0.18 {layer=8}
+T {Sampling capacitor in reset} -60 2410 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2540 0 0 {name=MNRTP
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2510 0 1 {name=lrs1 sig_type=std_logic lab=tp}
+C {lab_pin.sym} -20 2540 0 0 {name=lrs2 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 20 2570 0 1 {name=lrs3 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 20 2540 0 1 {name=lrs4 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2540 0 0 {name=MNRTN
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2510 0 1 {name=lrs5 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 320 2540 0 0 {name=lrs6 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 360 2570 0 1 {name=lrs7 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 360 2540 0 1 {name=lrs8 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2540 0 0 {name=MNRBP
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 700 2510 0 1 {name=lrs9 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 660 2540 0 0 {name=lrs10 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 700 2570 0 1 {name=lrs11 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 700 2540 0 1 {name=lrs12 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 830 2540 0 0 {name=MPRBP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 850 2510 0 1 {name=lrs13 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 810 2540 0 0 {name=lrs14 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 850 2570 0 1 {name=lrs15 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 850 2540 0 1 {name=lrs16 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2540 0 0 {name=MNRBN
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 2510 0 1 {name=lrs17 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1000 2540 0 0 {name=lrs18 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1040 2570 0 1 {name=lrs19 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1040 2540 0 1 {name=lrs20 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 2540 0 0 {name=MPRBN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1190 2510 0 1 {name=lrs21 sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 1150 2540 0 0 {name=lrs22 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1190 2570 0 1 {name=lrs23 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1190 2540 0 1 {name=lrs24 sig_type=std_logic lab=vdda}
+T {While rst is high every Cs2 switch is open, so these hold the top plates at vcmi and the bottom plates at vcmo, the levels they take in phi1. Period 1 then starts from the same charge however long the converter idled.} -40 2592 0 0 0.18 0.18 {layer=8}
+T {1/0.5 n, with 1/0.13 p on the bottom plates, as the tie switches} -40 2612 0 0 0.18 0.18 {layer=8}
