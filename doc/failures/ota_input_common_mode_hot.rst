@@ -104,3 +104,61 @@ With the junction-referenced bias, ota1's input common mode at ff, 1.08 V, 105 C
      - -31.6 mV
 
 The larger reservoir cut the dip by 60% but the offset of ota1's input common mode only by 4 to 9 mV, so most of that offset does not come from the dip. It also made the bias too slow: wake_from_power_down read 12.2 us at the slow corner against its limit of 10 us (``signoff sim`` of wake_pd on a patched copy). It was not kept. The cause of the offset and of its drift is still open, and a buffer on vcmi, which would stiffen it without slowing the wake-up, has not been tried.
+
+Floating bottom plates in phi4, and the idle levels
+---------------------------------------------------
+
+Cause. In phi2 and phi4 the two Cs1 bottom plates are shorted together and left floating. The summing-node island (both summing nodes, the Ci1 top plates and the Cs1 plates, about 850 fF) then keeps its common mode only through the bottom plates' parasitic of about 50 fF, while the channel charge of the mostly-NMOS switches pumps it down each period. In idle every Cs1 switch is open, and so is every Cs2 switch while integrator2 is reset, so the first transfers of a conversion draw both capacitors' charge from vcmi through the bias cell's 271 kOhm. That dip depends on how long the converter idled.
+
+Fix in integrator2. While rst is high every Cs2 switch is open, so four switches close on rst and hold the Cs2 top plates at vcmi (1/0.5 um NMOS) and the bottom plates at vcmo (1/0.5 um NMOS with 1/0.13 um PMOS), the levels they take in phi1. Period 1 then starts from the same charge whatever the idle time. The cell is a schematic, and rst and rstb were already its ports.
+
+Fix for integrator1. The shorted bottom plates are tied to the reference's common mode in phi4, as integrator2's are tied to vcmo in phi2. These devices were measured in the deck below but are not yet in the schematic, because every device of integrator1 must be drawn too, and the layout has not been done:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Gates
+   * - Phase latch
+     - two NOR2, 0.6/0.13 um PMOS and 0.3/0.13 um NMOS
+     - set by cms and cleared by cmt, so q is high from slot 4 to slot 7
+   * - Divider
+     - rppd 0.5 by 77 um (9 bends), about 40 kOhm, from each reference to cm through a 2/0.5 um NMOS with a 4/0.5 um PMOS
+     - trl and trlb, so it draws about 4 uA from the references in phi2 and phi4 only
+   * - Tie
+     - 1/0.5 um NMOS with 1/0.13 um PMOS from cm to bpp
+     - q and qb, so cm meets the shorted bottom plates in phi4 only
+   * - Idle gate
+     - NOR2 and an inverter
+     - idle = rst and q, never high in a conversion
+   * - Idle levels
+     - 1/0.5 um NMOS with 1/0.13 um PMOS from bpp to refp and from bpn to refn, 1/0.13 um NMOS from tpp and tpn to vcmi
+     - idle and its complement
+
+The trl gates of the divider sit near 0.6 V on both sides, so they match, and the divider current runs from refp to refn through cm, never through the bottom-plate switches. A tie of one bottom plate to each reference through its own resistor was avoided, because its current would cross the bottom-plate short and put a differential step of a few millivolts on Cs1 in every phi4. In idle Cs1 is held as phi3 leaves it, so phi1 of period 0 draws no common-mode charge from vcmi.
+
+Results. convert's deck at ff, 1.08 V (vddd 1.08 V), 105 C and -0.75 VR, written by ``signoff sim signoff/snipe_tally.toml convert --corner fast --at vdd=1.08 --at vddd=1.08 --at temp=105 --at vin_vr=-0.75 --samples 0`` on commit 75219fd, was cut to 20 periods (``tran`` to 22.5 us). In the later runs the new devices were added to the extracted integrator1 and to integrator2 in its cells.spice, so their own wiring is not included. The figures are ota1's input common mode at the end of slot 3 (phi2), in mV from vcmi, and the lowest vcmi in periods 0 and 1 against its level before the start.
+
+================================  ========  ========  ========  ========  =========  ===========
+Run                               period 0  period 1  period 2  period 4  period 19  vcmi dip
+================================  ========  ========  ========  ========  =========  ===========
+before                            -22.4     -22.4     -36.3     -38.6     -29.4      46.1 mV
+integrator1 tie and idle levels   -14.0     +8.1      -2.3      -3.1      +0.8       24.7 mV
+both integrators                  -13.9     -4.5      -2.3      -0.8      +0.8       4.0 mV
+================================  ========  ========  ========  ========  =========  ===========
+
+From period 5 on, ota1's input common mode stays within 2 mV of vcmi, against -24 to -39 mV before. ota2's input common mode is unchanged, rising to about +19 mV by period 19 in every run. At the end of phi4 the bottom plates sit at 600 mV with the tie and at 551 mV without it. In idle before the start they sit at 794 and 388 mV (refp and refn through their 1 kOhm sources) and the top plates at 398 and 392 mV, against 888, 886, 367 and 365 mV left floating.
+
+With both fixes, the same deck with the start 30 us later (the stop moved by as much) gave the same common modes within 0.2 mV in every one of the 20 periods and the same 4.0 mV dip, so the first periods no longer depend on the idle time. convert takes that extra idle as the optional bench parameter idle_us, which signoff passes as SIGNOFF_IDLE_US (``--at idle_us=30`` put the start at 42.5 us in the deck that signoff wrote). The default is 0.
+
+Whole conversions at ff, 1.08 V (vddd 1.08 V), 105 C and -0.75 VR gave these ota1 input common modes at phi2, in mV from vcmi. The first is ``signoff sim`` of convert with the integrator2 fix alone (commit 6609194, integrator1 extracted as drawn). The second is convert run by hand on the same header and cells, with the integrator1 devices added to the extracted cell as above.
+
+=============================  ==========  ==========  ===========  ==========  ==========  ===========  ======
+Run                            half 0 p0   half 0 p1   half 0 p72   half 1 p0   half 1 p1   half 1 p72   code
+=============================  ==========  ==========  ===========  ==========  ==========  ===========  ======
+integrator2 fix                -21.8       -33.9       -28.3        -18.9       -16.9       -18.3        -1536
+both fixes                     -13.9       -4.5        +0.9         -14.6       -4.0        -0.4         -1536
+=============================  ==========  ==========  ===========  ==========  ==========  ===========  ======
+
+Before either fix the crossed-corner record (commit c714b8d) gave -45.5 mV at period 72 and the same code. The integrator2 run gave model_lsb 0, idd_ua 113.3 and ota2's worst input common mode +21.3 mV. In the run with both fixes the transistor code was exact and ota2's worst input common mode was +19.2 mV, but the model's parameter runs stopped at ota1_loop, whose operating-point guard read the two outputs 55 mV apart (0.579 and 0.524 V). That bench holds phi2, with trl high, and keeps clocking cms and cmt, so q toggles while the tie is closed. The tie gate sits on bpp alone, so each toggle is likely to put its channel charge on one side of the island, which the held integrator then accumulates. In the converter q changes only in phi1 and in the strobe slot, while trl is low. The tie must therefore be made symmetric before it goes into the cell, for example with a q gate in series with a trl gate from cm to each bottom plate, and ota1_loop, int1_step and ota1_cm_step must be run on it.
