@@ -29,7 +29,10 @@ BRIDGE_DELAY = 0.2e-9
 CAPTURE_DELAY = CLOCK / 2
 SUPPLY_RAMP = 0.4e-6
 RELEASE = 0.5e-6
-START = RELEASE + 12e-6
+
+# Give start after the wake-up wait, plus the extra idle that a row may ask for as idle_us
+IDLE = float(os.environ.get("SIGNOFF_IDLE_US") or 0.0) * 1e-6
+START = RELEASE + 12e-6 + IDLE
 VR = 0.4
 INPUT_COMMON_MODE = 0.6
 
