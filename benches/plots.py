@@ -19,7 +19,8 @@ RUNS = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 
 # Name every condition of the typical corner, so that signoff starts no run for another row's conditions
-TYPICAL = ["--corner", "tt", "--samples", "0", "--at", "temp=27", "--at", "vdd=1.2"]
+TYPICAL = ["--corner", "tt", "--samples", "0", "--at", "temp=27", "--at", "vdd=1.2", "--at", "vddd=1.2",
+           "--at", "idle_us=0"]
 CONVERT_INPUT = 0.5
 
 
@@ -46,11 +47,12 @@ def simulate(benches):
         raise PlotError(f"signoff sim failed for {', '.join(failed)}; see build/plots/*.log")
 
 
-def run_folder(bench, condition):
-    folder = RUNS / f"snipe_tally.sim.{bench}" / "spec" / bench / condition
-    if not folder.is_dir():
-        raise PlotError(f"signoff left no run folder {folder}")
-    return folder
+def run_folder(bench):
+    """The one run folder that signoff left for the bench at the typical corner."""
+    folders = sorted((RUNS / f"snipe_tally.sim.{bench}" / "spec" / bench).glob("tt_*"))
+    if len(folders) != 1:
+        raise PlotError(f"signoff left {len(folders)} run folders of {bench} at tt, not one")
+    return folders[0]
 
 
 def inl_curve(parameters, folder):
@@ -132,13 +134,12 @@ def main():
         scratch.mkdir(parents=True, exist_ok=True)
         if not arguments.reuse:
             simulate([("wake_pd",), ("model",), ("convert", "--at", f"vin_vr={CONVERT_INPUT}")])
-        condition = "tt_temp_27.0_vdd_1.2"
         print("plots: drawing the bias wake-up", flush=True)
-        plot_wake(pyplot, run_folder("wake_pd", condition))
+        plot_wake(pyplot, run_folder("wake_pd"))
         print("plots: drawing the model INL", flush=True)
-        plot_inl(pyplot, run_folder("model", condition), scratch)
+        plot_inl(pyplot, run_folder("model"), scratch)
         print("plots: drawing the integrator outputs", flush=True)
-        plot_integrators(pyplot, run_folder("convert", f"{condition}_vin_vr_{CONVERT_INPUT}"))
+        plot_integrators(pyplot, run_folder("convert"))
     except (PlotError, measure.MeasureError, converter.ModelError, linearity.LinearityError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
