@@ -15,6 +15,15 @@ ceb eb 0 60f
 cl l 0 60f
 clb lb 0 60f
 
+* Driver of a line that uses only e and eb, from its own source
+vplain plain_source 0 pulse(0 {vddd} 100n 1n 1n 249n 500n)
+rplain plain_source plain_in 1k
+xplain vdda vssa plain_in plain_e plain_eb plain_l plain_lb clock_driver
+cplain_e plain_e 0 60f
+cplain_eb plain_eb 0 60f
+cplain_l plain_l 0 60f
+cplain_lb plain_lb 0 60f
+
 * Interlocked pair, as sin and tr1, each input edge of next 0.5 ns outside those of first
 vfirst first_source 0 pulse(0 {vddd} 100.5n 1n 1n 249n 500n)
 rfirst first_source first_in 1k
@@ -35,7 +44,7 @@ cnext_l next_l 0 60f
 cnext_lb next_lb 0 60f
 
 .control
-save v(vdda) v(in) v(e) v(eb) v(l) v(lb) i(vdd) v(first_in) v(first_e) v(first_l) v(next_in) v(next_e) v(next_l)
+save v(vdda) v(in) v(e) v(eb) v(l) v(lb) i(vdd) v(plain_in) v(plain_e) v(first_in) v(first_e) v(first_l) v(next_in) v(next_e) v(next_l)
 tran 20p 1600n
 
 let half = v(vdda)[0] / 2
@@ -43,7 +52,7 @@ set half = "$&half"
 
 * Measure the third period, after the start-up edges
 * Seed every result with -1 first, because a measure that fails keeps the old value.
-foreach name in_rise e_rise l_rise in_fall e_fall l_fall eb_fall eb_rise lb_fall lb_rise supply first_fall next_rise next_in_rise next_fall first_rise first_in_rise
+foreach name in_rise e_rise l_rise in_fall e_fall l_fall eb_fall eb_rise lb_fall lb_rise plain_in_rise plain_e_rise supply first_fall next_rise next_in_rise next_fall first_rise first_in_rise
   let $name = -1
 end
 meas tran in_rise when v(in)=$half rise=3
@@ -57,6 +66,8 @@ meas tran eb_rise when v(eb)=$half rise=3
 meas tran lb_fall when v(lb)=$half fall=3
 meas tran lb_rise when v(lb)=$half rise=3
 meas tran supply avg i(vdd) from=1100n to=1600n
+meas tran plain_in_rise when v(plain_in)=$half rise=3
+meas tran plain_e_rise when v(plain_e)=$half rise=3
 
 * Measure both hand-overs of the pair in the third period
 meas tran first_fall when v(first_l)=$half fall=3
@@ -67,7 +78,7 @@ meas tran first_rise when v(first_e)=$half rise=3
 meas tran first_in_rise when v(first_in)=$half rise=3
 
 * Fail unless every edge of this run was found
-foreach name in_rise e_rise l_rise in_fall e_fall l_fall eb_fall eb_rise lb_fall lb_rise first_fall next_rise next_in_rise next_fall first_rise first_in_rise
+foreach name in_rise e_rise l_rise in_fall e_fall l_fall eb_fall eb_rise lb_fall lb_rise plain_in_rise plain_e_rise first_fall next_rise next_in_rise next_fall first_rise first_in_rise
   if ( $name < 0 )
     echo "clock_dead: no $name edge"
     quit 1
@@ -79,6 +90,7 @@ if ( supply >= 0 )
 end
 
 let dead = (e_rise - in_rise) * 1e9
+let plain_dead = (plain_e_rise - plain_in_rise) * 1e9
 let late = (l_fall - e_fall) * 1e9
 let fall = (e_fall - in_fall) * 1e9
 let early = (l_rise - e_rise) * 1e9
@@ -99,12 +111,13 @@ if ( abs(eb_skew) > 1.5 | abs(lb_skew) > 1.5 | abs(early) > 1.5 )
   echo "clock_dead: a complement or the early rise of l is off"
   quit 1
 end
-if ( dead <= 0 | late <= 0 | fall <= 0 )
+if ( dead <= 0 | late <= 0 | fall <= 0 | plain_dead <= 0 )
   echo "clock_dead: edges out of order"
   quit 1
 end
 
 echo "dead_ns = $&dead"
+echo "plain_dead_ns = $&plain_dead"
 echo "late_ns = $&late"
 echo "fall_ns = $&fall"
 echo "driver_ua = $&driver"
