@@ -186,4 +186,4 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
      - The late-fall window stands for two margins between lines: the top-plate switch opens before the bottom-plate switch, and sin_l falls before tr1 closes. The second was judged by no row and sat at 1.40 ns at ff, 1.08 V, 105 C. Dead time and late fall follow different corners, and d_cosim switches every line at one instant, so skew between lines was never simulated.
      - an overlap of sampling and transfer under skew
      - The nine lines whose late output drives a switch use clock_driver_lock, whose l falls from e's actual fall. A phase_hold NMOS holds the delay node of tr1 until sin_l, sinx_l, sref1_l and srefx1_l have fallen, of sin and sinx until tr1_l has fallen, and likewise for tr2 and smp2, which adds ten MOSFETs. With 0.5 ns of skew in the direction that hurts, the order margin is 3.22 ns at fast, 4.21 ns at tt and 6.08 ns at slow. The late fall still misses its window at ss, 1.08 V, 105 C (2.24 ns) and ff, 1.32 V, -40 C (0.94 ns).
-     - clock_order_margin and the clock_dead rows; the two late-fall misses stand in ``signoff/pending`` with three recorded attempts (Late fall at two crossings)
+     - clock_order_margin and the clock_dead rows; the two late-fall misses stand in ``signoff/pending`` with three recorded attempts (Late fall of the phase-line driver outside its window at the crossed corners)
