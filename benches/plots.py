@@ -19,8 +19,7 @@ RUNS = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 
 # Name every condition of the typical corner, so that signoff starts no run for another row's conditions
-TYPICAL = ["--corner", "tt", "--samples", "0", "--at", "temp=27", "--at", "vdd=1.2", "--at", "vddd=1.2",
-           "--at", "idle_us=0"]
+TYPICAL = ["--corner", "tt", "--samples", "0", "--at", "temp=27", "--at", "vdd=1.2", "--at", "vddd=1.2"]
 CONVERT_INPUT = 0.5
 
 
@@ -133,7 +132,7 @@ def main():
         scratch = ROOT / "build" / "plots"
         scratch.mkdir(parents=True, exist_ok=True)
         if not arguments.reuse:
-            simulate([("wake_pd",), ("model",), ("convert", "--at", f"vin_vr={CONVERT_INPUT}")])
+            simulate([("wake_pd",), ("model",), ("convert", "--at", f"vin_vr={CONVERT_INPUT}", "--at", "idle_us=0")])
         print("plots: drawing the bias wake-up", flush=True)
         plot_wake(pyplot, run_folder("wake_pd"))
         print("plots: drawing the model INL", flush=True)
