@@ -47,7 +47,7 @@ test: cosim netlist extract
 
 # One conversion at the typical corner
 convert: all layout
-	signoff sim signoff/snipe_tally.toml convert --corner tt --at vin_vr=0.5 --samples 0
+	signoff sim signoff/snipe_tally.toml convert --corner tt --samples 0 --at temp=27 --at vdd=1.2 --at vddd=1.2 --at idle_us=0 --at vin_vr=0.5
 
 # Shortest bench of every block at the crossed corners, outside CI
 .PHONY: crossings
