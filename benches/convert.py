@@ -102,13 +102,15 @@ def write_deck(folder, vin_vr, vdd, vddd):
 * Supplies, ramped up in pd because the operating point at full supply fails at ss and -40 C
 vanalog vdda 0 pwl(0 0 {SUPPLY_RAMP} {{supply}})
 
-* Input and reference through their source impedances
-vinp inp_source 0 {{{INPUT_COMMON_MODE} + vin_diff / 2}}
-vinn inn_source 0 {{{INPUT_COMMON_MODE} - vin_diff / 2}}
+* Input and reference through their source impedances, ramped with the supply
+* Every source starts at zero, so that the operating point converges without ngspice's transient
+* fallback, which would run the bench clock's events ahead of the transient and stop the sequencer.
+vinp inp_source 0 pwl(0 0 {SUPPLY_RAMP} {{{INPUT_COMMON_MODE} + vin_diff / 2}})
+vinn inn_source 0 pwl(0 0 {SUPPLY_RAMP} {{{INPUT_COMMON_MODE} - vin_diff / 2}})
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-vrefp refp_source 0 0.8
-vrefn refn_source 0 0.4
+vrefp refp_source 0 pwl(0 0 {SUPPLY_RAMP} 0.8)
+vrefn refn_source 0 pwl(0 0 {SUPPLY_RAMP} 0.4)
 rrefp refp_source refp 1k
 rrefn refn_source refn 1k
 
@@ -169,7 +171,7 @@ def simulate(folder):
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed with exit code {result.returncode}; see ngspice.log")
     for stopped in ("Timestep too small", "simulation interrupted", "simulation(s) aborted",
-                    "d_cosim failed to load"):
+                    "d_cosim failed to load", "Transient op started"):
         if stopped.lower() in text.lower():
             raise MeasureError(f"ngspice reports '{stopped}'; see ngspice.log")
     if not (folder / "convert.txt").exists():
