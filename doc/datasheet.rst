@@ -277,7 +277,7 @@ The limit is 1 LSB of INL. A floor of about 0.45 LSB comes from mapping the 5,40
 Inputs beyond the range
 -----------------------
 
-Beyond ±VR the first loop can no longer follow the input, and a bit stream sticks. The code saturates and keeps its sign. The bench overrange runs one transistor conversion at tt with integrator1 extracted (``signoff sim signoff/snipe_tally.toml overrange`` on commit 05eecd5, whose sequencer still scaled in one clock, which gives the same code). That circuit had the bias with MOS-diode levels. The run was not repeated on the junction-referenced bias, so these codes are of the earlier circuit. The raw counts were ±5,687 against the ±5,695 of full scale.
+Beyond ±VR the first loop can no longer follow the input, and a bit stream sticks. The code saturates and keeps its sign. The bench overrange runs one transistor conversion at tt with integrator1 extracted (``signoff sim signoff/snipe_tally.toml overrange`` on commit e1d777f, whose circuit is the present one; its convert deck then held the input and the reference at their levels from the start of the supply ramp). The raw counts were ±5,687 against the ±5,695 of full scale.
 
 .. list-table::
    :header-rows: 1
@@ -396,17 +396,19 @@ Plots
 
 ``make plots`` runs the simulations below at tt and draws them. It installs matplotlib from PyPI into a virtual environment under ``build/``.
 
+The plots below were drawn by ``benches/plots.py --reuse`` from ``signoff sim`` runs of wake_pd, model and convert at tt (27 C, 1.2 V) on commit e1d777f, which ``make plots`` starts itself.
+
 .. figure:: model_inl.png
 
-   INL of the model at tt over 513 inputs, with ota1's offset at three sigma (0.452 LSB) and with none (0.483 LSB) (model, ``make plots`` on the circuit of commit 22d0756).
+   INL of the model at tt over 513 inputs, with ota1's offset at three sigma (0.452 LSB) and with none (0.483 LSB) (model, ``plots.py --reuse`` on runs of the circuit of commit e1d777f).
 
 .. figure:: integrator_outputs.png
 
-   Differential outputs of both integrators over one conversion at tt and +0.5 VR, code 1024 (extracted integrator1, ``make plots`` on the circuit of commit 22d0756).
+   Differential outputs of both integrators over one conversion at tt and +0.5 VR, code 1024 (extracted integrator1, ``plots.py --reuse`` on runs of the circuit of commit e1d777f).
 
 .. figure:: bias_wake.png
 
-   vcmi, vcmo and the two OTA bias currents after the power-down release at tt (schematic, ``make plots`` on the circuit of commit 22d0756).
+   vcmi, vcmo and the two OTA bias currents after the power-down release at tt (schematic, ``plots.py --reuse`` on runs of the circuit of commit e1d777f).
 
 .. figure:: integrator1_layout.png
 
@@ -417,6 +419,5 @@ Known limitations
 
 The following items stand open in ``signoff/pending``:
 
-- The codes beyond ±VR and the plots were made on earlier circuits (commits 05eecd5 and 22d0756) and have not been made again on the present one.
 - The late fall of the phase lines misses its 1 to 2 ns window at two crossed corners (2.18 ns at ss, 1.08 V, 105 C and 0.90 ns at ff, 1.32 V, −40 C, and 2.24 and 0.94 ns on the interlocked driver of commit 8a786c0, schematic). The order between the lines that the window stood for is held by an interlock, with at least 3.2 ns from a late fall to the next rise under 0.5 ns of input skew. No code has been seen to move from it.
 - At ff, 1.08 V and 105 C the bias's vcmi dips about 46 mV when integrator1's reset opens, and ota1's input common mode sits about 27 mV below vcmi at period 0 and 45.5 mV below at period 72 at −0.75 VR, against the 50 mV that convert allows (``make crossings`` on commit c714b8d). The codes at all three inputs there are exact.
