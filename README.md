@@ -96,7 +96,7 @@ After pd falls, or after the supplies ramp up with pd low, the bias raises ready
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, KLayout, Magic, Netgen, Python 3, GNU make, and `signoff`, the project's sign-off command. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`).
 
-Run one conversion at the typical corner and print its code (vin = +0.5 VR, about 30 minutes on one core):
+Run one conversion at the typical corner and print its code (vin = +0.5 VR, about 25 minutes on one core):
 
     make convert
 
@@ -104,7 +104,7 @@ Run the tests of the project's own code:
 
     make test
 
-Both commands build what they need first: the leaf netlists from the xschem schematics and the sequencer for ngspice's d_cosim from its SystemVerilog.
+Both commands build what they need first: the leaf netlists from the xschem schematics, the sequencer for ngspice's d_cosim from its SystemVerilog, and the drawn integrator1, which `make test` also extracts.
 
 ## Sign-off
 
@@ -128,7 +128,7 @@ Run one conversion beyond the input range, which convert refuses as a stuck stre
 
 | Folder | Content |
 |---|---|
-| xschem/ | one schematic and symbol for each leaf block: integrator1 (with ota1), integrator2 (with ota2), comparator, bias, clock_driver |
+| xschem/ | one schematic and symbol for each leaf block: integrator1 (with ota1), integrator2 (with ota2), comparator, bias, clock_driver, clock_driver_lock and phase_hold |
 | layout/ | the scripts that draw integrator1 and ota1 with the kit's PCells, and the picture renderer |
 | spice/ | the analog top, `snipe_tally_analog.spice`, above the leaves, with the estimated wire loads |
 | rtl/ | the conversion sequencer, its code scaler and its d_cosim wrapper |
