@@ -57,4 +57,4 @@ The model bench (benches/model.py, bench `model`) extracts the parameters, build
 |---|---|---|---|
 | INL | 0.45 LSB | 0.55 LSB | 1.05 LSB |
 
-Against the architecture's behavioural check, the model keeps the gain error of each transfer as well as its loss, which adds about 0.03 LSB at 60 dB.
+A behavioural estimate that keeps only the loss of each transfer gives 1.02 LSB of INL with the first OTA at 60 dB. The model keeps the gain error of each transfer as well, which adds about 0.03 LSB there.
