@@ -175,13 +175,13 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
    * - 33
      - The rows at the fast corner with ``at = {vdd = 1.08}`` kept vddd at 1.32 V, 240 mV above vdda, against the product's 50 mV rule. clock_dead's dead time at ff, 1.08 V, 105 C was then 3.35 ns, against 4.09 ns with vddd at 1.08 V.
      - crossing rows measured at a supply the product forbids
-     - Every row at the fast corner and 1.08 V sets vddd = 1.08 too.
-     - codes_fast_low_supply, model_agreement_fast_low_supply, ota1_dc_gain_fast_low_supply and ota1_swing_gain_fast_low_supply
+     - Every conversion row at the fast corner and 1.08 V sets vddd = 1.08 too. ota1_loop has no logic supply, and signoff refuses a parameter that a deck never uses, so its two rows there keep vdd = 1.08 alone.
+     - codes_fast_low_supply and model_agreement_fast_low_supply
    * - 34
      - In phi2 and phi4 the shorted Cs1 bottom plates float, so about 50 fF of parasitic holds integrator1's input common mode against an island of about 850 fF, while mostly-NMOS switch charge pumps it down. At ff, 1.08 V, 105 C it sat -22.7, -34.1 and -45.5 mV from vcmi at 0, +0.5 and -0.75 VR, against convert's 50 mV. In idle every Cs1 switch is open, so period 0 draws the sampling capacitors' charge from vcmi through 271 kOhm, a dip of about 65 mV that depends on the idle time.
      - the converter near its common-mode guard inside the range, and a start state that depends on the idle time
      - integrator2 holds the Cs2 top plates at vcmi and the bottom plates at vcmo while it is reset. The tie of the shorted Cs1 bottom plates to the reference's common mode in phi4, with idle levels for Cs1, was measured in a 20-period deck at ff, 1.08 V, 105 C (ota1 within 2 mV of vcmi from period 5 on, the vcmi dip 4.0 mV with both fixes) but is not in integrator1 yet, because it must be made symmetric and drawn.
-     - convert's common-mode guard at every corner and at the crossing rows; codes_long_idle, a conversion at tt with the start 30 us later; the integrator1 tie stands in ``signoff/pending``
+     - convert's common-mode guard at every corner and at the crossing rows; a conversion at tt and 0 with the start 30 us later (``--at idle_us=30``), which gave code 0 and model_lsb 0 in the whole ``.ci/run`` on commit eb12384 and runs outside CI, because its conversion lengthened the sign-off by about 10 minutes; the integrator1 tie stands in ``signoff/pending``
    * - 35
      - The late-fall window stands for two margins between lines: the top-plate switch opens before the bottom-plate switch, and sin_l falls before tr1 closes. The second was judged by no row and sat at 1.40 ns at ff, 1.08 V, 105 C. Dead time and late fall follow different corners, and d_cosim switches every line at one instant, so skew between lines was never simulated.
      - an overlap of sampling and transfer under skew
