@@ -26,15 +26,15 @@ snipe-tally is a 12-bit second-order incremental ADC hard macro on IHP SG13G2 fo
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the macro with its source. integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs and the reference-transfer benches of both integrators, and with them the model's gains and capacitor ratios, take ib, vcmi and vcmo from the bias cell at the same corner. The Source column says where each figure comes from: extracted (a bench that holds the extracted integrator1), schematic (schematic blocks only), model (the real-number model with its parameters from block simulations at the same corner), RTL, or routed (the sequencer after the flow, with its extracted parasitics). The transistor, model and sequencer figures are from one whole run of `.ci/run` on a clean clone of commit 92e2247, whose analog circuit is the present one, with an empty HOME. It ended in SIGNOFF PASS for both configurations. The model's figures at the two crossings come from `signoff sim` of the model bench on the same circuit (commit c714b8d), and integrator1_alpha comes from the integrator1 sign-off of the same run. The report calls a row "met on the schematic" whenever any block of the run is still a schematic. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the macro with its source. integrator1, with ota1 inside it, is drawn and extracted (capacitance only), and every bench that holds it simulates the extracted cell. The other analog blocks are simulated from their transistor schematics with estimated wire loads. The loop benches of both OTAs and the reference-transfer benches of both integrators, and with them the model's gains and capacitor ratios, take ib, vcmi and vcmo from the bias cell at the same corner. The Source column says where each figure comes from: extracted (a bench that holds the extracted integrator1), schematic (schematic blocks only), model (the real-number model with its parameters from block simulations at the same corner), RTL, or routed (the sequencer after the flow, with its extracted parasitics). The transistor, model and sequencer figures are from one whole run of `.ci/run` on a clean clone of commit eb12384, whose circuit is the present one, with an empty HOME (see Sign-off for its verdict). The model's figures at the two crossings come from `signoff sim` of the model bench on the same circuit (commit c714b8d), and integrator1_alpha comes from the integrator1 sign-off of the same run. The report calls a row "met on the schematic" whenever any block of the run is still a schematic. The Crossing column holds the rows judged at ss, 1.08 V, 105 C (sh) and ff, 1.08 V, 105 C (fl).
 
 | Row | Limit | tt | slow | fast | Crossing | Source |
 |---|---|---|---|---|---|---|
-| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | | extracted |
+| Code error at −0.75 VR, 0, +0.5 VR (codes_typical, codes_corners) | 2 LSB at tt, 3 LSB at every corner | 0, 0, 0 LSB | 0, 0, 1 LSB (1023 at +0.5 VR) | 0, 0, 0 LSB | | extracted |
 | Code error at −0.75 VR at sh and +0.5 VR at fl (codes_slow_hot, codes_fast_low_supply) | 3 LSB | | | | 0 LSB at sh (−1536) and at fl (1024) | extracted |
-| Model code against the transistor code (model_agreement and its two crossing rows) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0 LSB at sh and fl | model against extracted |
+| Model code against the transistor code (model_agreement and its two crossing rows) | at most 1 LSB | 0, 0, 0 LSB | 0, 0, 1 LSB | 0, 0, 0 LSB | 0 LSB at sh and fl | model against extracted |
 | Code error at 0 over five mismatch samples (codes_mismatch) | 3 LSB | 0 LSB in every sample | | | | extracted |
-| Active analog current (active_current) | 220 uA at tt | 79.2 uA | 52.6 uA | 120.5 uA | 86.3 uA at sh, 112.9 uA at fl | extracted |
+| Active analog current (active_current) | 220 uA at tt | 79.7 uA | 53.1 uA | 120.6 uA | 86.8 uA at sh, 113.5 uA at fl | extracted |
 | ota1 DC gain (ota1_dc_gain, ota1_dc_gain_fast_low_supply) | at least 60 dB | 77.5 dB | 78.6 dB | 75.2 dB | 73.7 dB at fl | extracted |
 | ota1 DC gain with its outputs 0.22 V each side of the bias's common mode (ota1_swing_gain and its two crossing rows) | at least 60 dB | 76.8 dB | 77.3 dB | 74.0 dB | 70.4 dB at sh, 68.8 dB at fl | extracted |
 | ota1 loop phase margin (ota1_phase_margin) | at least 55° | 81.4° | 82.9° | 80.3° | | extracted |
@@ -49,19 +49,20 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
 | Bias wake-up after pd release (wake_from_power_down) | at most 10 us | 4.03 us | 4.81 us | 3.61 us | 5.01 us at sh | schematic |
 | Bias wake-up after pd release, five mismatch samples at tt | at most 10 us | 4.04 us worst | | | | schematic |
 | Bias wake-up after the supply ramp (wake_from_supply_ramp) | at most 10 us | 0 us | 0 us | 1.07 us | | schematic |
-| Power-down current (power_down_current) | at most 2 uA | 0.014 uA | 0.0015 uA | 0.71 uA | | extracted |
-| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.73 uA | | extracted |
+| Power-down current (power_down_current) | at most 2 uA | 0.015 uA | 0.0016 uA | 0.72 uA | | extracted |
+| Power-down current, vddd 50 mV below vdda (power_down_current_split_supply) | at most 2 uA | | | 0.74 uA | | extracted |
 | Input-referred thermal noise, .noise estimate (input_noise, stretch) | at most 0.5 LSB rms | 0.25 | 0.21 | 0.33 | | extracted |
 | Comparator decision at 1 mV (comparator_decision) | at most 20 ns | 0.70 ns | 1.41 ns | 0.49 ns | | schematic |
 | Phase-line dead time (clock_dead_time) | 2 to 8 ns | 4.33 ns | 6.31 ns | 3.29 ns | 5.78 ns at sh, 3.79 ns at fl | schematic |
+| Dead time of the plain driver, lines that use only e and eb (clock_dead_time_plain) | 2 to 8 ns | 4.66 ns | 6.67 ns | 3.58 ns | | schematic |
 | Phase-line late fall (clock_late_fall) | 1 to 2 ns | 1.43 ns | 1.98 ns | 1.11 ns | 2.24 ns at sh, 1.53 ns at fl (not judged there) | schematic |
 | Late fall to the next interlocked rise, 0.5 ns of input skew (clock_order_margin) | at least 2 ns | 4.21 ns | 6.08 ns | 3.22 ns | 5.52 ns at sh, 3.66 ns at fl | schematic |
 | Model INL over 513 inputs, OTA offset at three sigma (model_inl) | at most 1 LSB | 0.45 LSB | 0.45 LSB | 0.46 LSB | 0.50 LSB at sh, 0.49 LSB at fl (c714b8d) | model |
 | Sequencer unknown outputs after reset (logic_reset) | 0 | 0 | | | | RTL (Icarus) |
 | Sequencer bench around the model and exhaustive scaler test, failed checks (logic_bench) | 0 | 0 | | | | RTL (Icarus) |
-| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.263 ns | 0.104 ns | | routed |
+| Routed sequencer worst slack, 5% derate (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.293 ns | 0.124 ns | | routed |
 | Routed sequencer detailed-route violations (flow_violations) | 0 | 0 | | | | routed |
-| Routed sequencer cells, fill excluded (flow_cells) | at most 1,200 | 1,023 | | | | routed |
+| Routed sequencer cells, fill excluded (flow_cells) | at most 1,200 | 1,014 | | | | routed |
 | Routed sequencer core area (flow_core_area) | at most 21,025 um² | 20,822 um² | | | | routed |
 
 The three phase-line rows come from `signoff sim` of clock_dead on commit 8a786c0, on the interlocked driver that the nine lines with a late output use. Each of those lines rises only after the late output of the line before it has fallen, so tr1 and tr2 wait for the sampling and reference lines and the sampling lines wait for tr1 and tr2 (`doc/failures/phase_order_skew.rst`). At ff, 1.32 V, −40 C the late fall is 0.94 ns and the order margin 3.28 ns.
@@ -108,7 +109,15 @@ Both commands build what they need first: the leaf netlists from the xschem sche
 
 ## Sign-off
 
-`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The whole `.ci/run` on a clean clone of commit 92e2247 with an empty HOME ended in SIGNOFF PASS for both configurations and exit 0. The items that `signoff/pending` lists (the late fall at two crossed corners, ota1's input common mode at ff, 1.08 V, 105 C, and the CI time) are not judged by the configurations, so the macro as a whole is not signed off. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs, and prints the pending list. The specification aims CI at 30 minutes, and this aim is not met. The run on 92e2247 took 131 minutes on eight cores, 106 minutes on the landing before it. Nearly all of it is the sixteen convert runs of 37 to 45 minutes each, eight side by side, and in the last 50 minutes of the run on 92e2247 the nine conversions of `make crossings` shared the machine. The levers that were tried are recorded in doc/simulation_cost.rst (Cost of a transistor conversion) and in the notes on the longer maximum step and the early-only drivers.
+`signoff run signoff/snipe_tally.toml` runs every bench at the typical, slow and fast corners, with fixed-seed mismatch runs for the code at zero input, ota1's loop and the bias wake-up, and holds each figure to the specification. `signoff run signoff/integrator1.toml` checks the drawn integrator1: DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction, its planted layout fault, and one reference transfer of the extracted cell at every corner. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `.ci/run` builds everything, draws and extracts integrator1, runs the tests and both sign-offs side by side, prints each log in turn, and prints the pending list. The whole `.ci/run` on a clean clone of commit eb12384 with an empty HOME, alone on eight cores, ended in SIGNOFF PASS for integrator1 and all five planted faults caught, with 44 of 46 snipe_tally rows met and took 114 minutes. The two rows that failed, ota1_dc_gain_fast_low_supply and ota1_swing_gain_fast_low_supply, had been given vddd = 1.08, which the ota1_loop deck never uses, so signoff refused them. They now set vdd = 1.08 alone, as before, and `signoff sim` of ota1_loop at fast and 1.08 V on commit dac1881 met both (73.7 and 68.8 dB). The whole `.ci/run` was not repeated on that commit. The items that `signoff/pending` lists (the late fall at two crossed corners, the integrator1 tie for ota1's input common mode, and the CI time) are not judged by the configurations, so the macro as a whole is not signed off.
+
+The specification aims CI at 30 minutes, and this aim is not met. Nearly all of the time is the sixteen convert runs of about 25 to 30 minutes each, eight side by side, in two waves, with the short benches beside the second wave, the conversions of the project's own crossing rows last and the faults check of about 21 minutes after them. The run on eb12384 also held a conversion after 30 us more idle, which ran last and has since left CI. doc/simulation_cost.rst (Cost of a transistor conversion) records every lever that was tried, with its effect on the time points and on the integrator states.
+
+The sign-off reports leave these out, and you should know it:
+
+- At the slow corner the operating points of ota1_loop, ota1_cm_step, ota2_loop and pd_current, and of the model's int2_step and ota1 offset runs, come only from ngspice's transient fallback ("Transient op") after gmin and source stepping fail, as their logs in the run above show. The reports judge the figures without saying how the operating point was reached. convert itself refuses such a run, because the fallback would run its digital clock ahead.
+- Antenna rules are not checked on the drawn integrator1.
+- The integrator1 configuration simulates no mismatch. Mismatch runs only in the rows of snipe_tally.toml that ask for samples (the code at 0, ota1's loop and the bias wake-up).
 
 Draw integrator1 and render its picture:
 
