@@ -155,7 +155,7 @@ The plan of snipe-tally was reviewed before any circuit existed, again after the
    * - 29
      - Sixteen transistor conversions of 35 to 40 minutes each made the whole ``.ci/run`` take 93 minutes against the specification's 30-minute aim. ngspice spent 84% of its time evaluating devices, and ten of the nineteen phase-line drivers drove their late outputs into nothing but a wire load. A 10 ns maximum step saved 14% of the conversion window but moved integrator1's output at a slot end by up to 217 uV.
      - CI far over its aim
-     - No lever kept. The ten lines that use only the early outputs were given a driver without the lb-to-l inverter, which removed 20 of the 422 MOSFETs and about 9% of the CPU time of a conversion, but with it the conversion at slow and -0.75 VR stopped with "timestep too small" in the whole run, so it was taken out. The maximum step stays at 2 ns. The aim is not met.
+     - The early-only drivers were taken out again after the conversion at slow and -0.75 VR stopped with "timestep too small". Later the bench clock became a digital source (14% fewer Newton iterations, and integrator states closer to a converged reference run), the solver KLU (7.5% less CPU), and convert stopped running the model's offset draw and the model in mismatch samples. The whole ``.ci/run`` on commit eb12384 took 114 minutes. The aim is not met.
      - the wall time of the whole ``.ci/run`` in the README; the notes Cost of a transistor conversion and Early-only drivers stop the slow conversion
    * - 30
      - At ±1.2 VR a bit stream sticks, and convert refuses the run, because a stuck loop at zero input reads as a valid code 0. The datasheet had no figure for an input beyond the range.

@@ -170,4 +170,6 @@ Whole conversions on commit 8a786c0 (``signoff sim signoff/snipe_tally.toml conv
 Wall time of the sign-off
 -------------------------
 
-In the whole ``.ci/run`` on commit 75219fd the sign-off took 122 minutes. signoff starts its jobs in the order of the rows, eight at a time, so the sixteen conversions run in two waves, with the short benches beside the second, the two conversions at the crossings last, and the faults check of about 18 minutes after them. ``.ci/run`` now runs the tests and the integrator1 sign-off beside the converter's sign-off, whose wall time they no longer add to.
+In the whole ``.ci/run`` on commit 75219fd the sign-off took 122 minutes. signoff starts its jobs in the order of the rows, eight at a time, so the conversions run in two waves, with the short benches beside the second, the conversions of the project's crossing rows last, and the faults check after them. ``.ci/run`` now runs the tests and the integrator1 sign-off beside the converter's sign-off (integrator1's took 50 s on its own).
+
+The whole ``.ci/run`` on a clean clone of commit eb12384, alone on eight cores with an empty HOME, took 114 minutes. Its first eight conversions ran from minute 0 to minute 27 or 28, the second wave from minute 27 to about 55, the two crossing conversions from minute 52 to 83, and a conversion after 30 us more idle, the last row, from minute 59 to about 92. The spec check ended at minute 93 and the faults check, five faults, took 21 minutes. The conversion after the longer idle has since left CI, which should end the spec check with the crossing conversions, about 10 minutes earlier. The 30-minute aim is not met, and the item stands in ``signoff/pending``.
