@@ -14,7 +14,7 @@ Each figure below is marked with its source:
 - **routed**: the sequencer after the kit's OpenROAD flow.
 - **estimate**: a figure computed from the devices, not from a layout or a simulation of the whole.
 
-Unless a row says otherwise, the transistor figures come from the sign-off run of ``signoff/snipe_tally.toml`` inside the whole ``.ci/run`` on a clean clone of commit 92e2247, with integrator1 extracted, and so do the model figures at tt, slow and fast and the sequencer's figures. The analog circuit of the present design is exactly that of 92e2247. The model's figures at the two crossings come from ``signoff sim signoff/snipe_tally.toml model`` on the same circuit (commit c714b8d) and are marked so. The corners of that run are:
+Unless a row says otherwise, the transistor figures come from the sign-off run of ``signoff/snipe_tally.toml`` inside the whole ``.ci/run`` on a clean clone of commit 92e2247, with integrator1 extracted, and so do the model figures at tt, slow and fast and the sequencer's figures. The present design differs from 92e2247 in its interlocked phase-line drivers, integrator2's reset levels and the sequencer's single capture of each comparator bit, so these figures are of the earlier circuit. The whole ``.ci/run`` on commit eb12384, on the present circuit, gave the same codes at every corner and crossing but one (1023 at slow and +0.5 VR, 1 LSB low, with model_lsb 1), and the README's results table gives its figures. The model's figures at the two crossings come from ``signoff sim signoff/snipe_tally.toml model`` on the same circuit (commit c714b8d) and are marked so. The corners of that run are:
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ The model converts 513 inputs across ±0.8 VR and finds each code transition by 
      - 0 LSB at +0.5 VR
      - model (c714b8d)
 
-Every sign-off conversion runs the model at its own input with its parameters from block simulations at the same corner and prints the difference from the transistor code (model_lsb). It was 0 in all sixteen conversions of the run on 92e2247, the five mismatch samples included.
+Every sign-off conversion runs the model at its own input with its parameters from block simulations at the same corner and prints the difference from the transistor code (model_lsb). It was 0 in all sixteen conversions of the run on 92e2247, the five mismatch samples included. In the run on eb12384, where mismatch samples no longer run the model, it was 0 in every conversion but the one at slow and +0.5 VR, where it was 1.
 
 The model takes its parameters at each corner from block simulations on the same netlists as the converter. alpha1 and alpha2 come from a reference transfer of each integrator on its transistors (int1_step on the extracted integrator1, int2_step on integrator2), against the drawn ratio of 0.5. The gains and unity gains come from the loop decks, the transfer window from the phase-line driver, and ota1's offset from eight fixed-seed mismatch runs.
 
